@@ -1,0 +1,132 @@
+cfia_dc
+.include circuit/cfia.sp
+
+.param period=156.25n
+.param tchop={32 * period}
+.param ramp=1u
+.param tstep1={3 * tchop}
+.param tstep2={6 * tchop}
+.param vstep=9m
+
+* supply ramp
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd_chip 0.2
+vground vss_chip 0 0
+
+* bias input, 10 uA with 10 Mohm source impedance
+ibias vdd_chip ib_cfia 10u
+rbias vdd_chip ib_cfia 10meg
+
+* input, 2.5 kohm each side at vexc/2, differential 0, +9 mV, -9 mV
+vin_p source_p 0 pwl(0 0 {ramp} {vexc / 2} {tstep1} {vexc / 2} {tstep1 + 10n} {vexc / 2 + vstep / 2}
++ {tstep2} {vexc / 2 + vstep / 2} {tstep2 + 10n} {vexc / 2 - vstep / 2})
+vin_n source_n 0 pwl(0 0 {ramp} {vexc / 2} {tstep1} {vexc / 2} {tstep1 + 10n} {vexc / 2 - vstep / 2}
++ {tstep2} {vexc / 2 - vstep / 2} {tstep2 + 10n} {vexc / 2 + vstep / 2})
+rin_p source_p inp 2.5k
+rin_n source_n inn 2.5k
+
+* low common mode reference and int1 virtual ground
+vcm_source cm_source 0 pwl(0 0 {ramp} 0.3)
+rcm cm_source vcm_lo 1k
+ccm vcm_lo 0 10p
+vsum sum 0 pwl(0 0 {ramp} 0.3)
+
+* clocks, 1 ns edges through 50 ohm; chop toggles 2 ns after ph1 falls
+vph1 ph1_source 0 pulse(0 {vdd} 0 1n 1n 69n {period})
+vph1b ph1b_source 0 pulse({vdd} 0 0 1n 1n 69n {period})
+vph1d ph1d_source 0 pulse(0 {vdd} 3n 1n 1n 69n {period})
+vph1db ph1db_source 0 pulse({vdd} 0 3n 1n 1n 69n {period})
+vph2 ph2_source 0 pulse(0 {vdd} 78n 1n 1n 69n {period})
+vph2b ph2b_source 0 pulse({vdd} 0 78n 1n 1n 69n {period})
+vph2d ph2d_source 0 pulse(0 {vdd} 81n 1n 1n 69n {period})
+vph2db ph2db_source 0 pulse({vdd} 0 81n 1n 1n 69n {period})
+vchop chop_source 0 pulse(0 {vdd} 72n 1n 1n {tchop / 2 - 1n} {tchop})
+vchopb chopb_source 0 pulse({vdd} 0 72n 1n 1n {tchop / 2 - 1n} {tchop})
+rph1 ph1_source ph1 50
+rph1b ph1b_source ph1b 50
+rph1d ph1d_source ph1d 50
+rph1db ph1db_source ph1db 50
+rph2 ph2_source ph2 50
+rph2b ph2b_source ph2b 50
+rph2d ph2d_source ph2d 50
+rph2db ph2db_source ph2db 50
+rchop chop_source chop 50
+rchopb chopb_source chopb 50
+
+xcfia vdd_chip vss_chip inp inn outp outn vcm_lo ib_cfia chop chopb cfia
+
+* int1 input network, 0.5 pF a side
+xap_n outp ph1d ap vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xap_p outp ph1db ap vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_n outn ph1d an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_p outn ph1db an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcs_p ap bp cap_cmim w=18.2u l=18.2u
+xcs_n an bn cap_cmim w=18.2u l=18.2u
+xbp_n bp ph1 vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbp_p bp ph1b vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbn_n bn ph1 vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbn_p bn ph1b vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_n ap ph2d an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_p ap ph2db an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsp_n bp ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsp_p bp ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_n bn ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_p bn ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+.save v(outp) v(outn) v(chop) i(vsupply)
+.control
+set num_threads=1
+let period = 156.25e-9
+let tchop = 32 * period
+let stop = 9 * tchop
+tran 2n $&stop 0 5n
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn)) / 2
+
+* averages over two whole chopper periods after one period of settling
+let t0 = 1 * tchop
+let t1 = 3 * tchop
+let tp0 = 4 * tchop
+let tp1 = 6 * tchop
+let tm0 = 7 * tchop
+let tm1 = 9 * tchop
+meas tran avg_zero avg vd from=$&t0 to=$&t1
+meas tran avg_plus avg vd from=$&tp0 to=$&tp1
+meas tran avg_minus avg vd from=$&tm0 to=$&tm1
+meas tran avg_cm avg vc from=$&t0 to=$&t1
+meas tran supply_current avg i(vsupply) from=$&t0 to=$&t1
+let offset_uv = avg_zero / 20 * 1e6
+let gain = (avg_plus - avg_minus) / 18e-3
+let cm_mv = avg_cm * 1e3
+let current_ua = -supply_current * 1e6
+print offset_uv gain cm_mv current_ua
+
+* chopper ripple at zero input, half-period averages (chop toggles 72 ns into a period)
+let th0 = t0 + 72e-9
+let th1 = th0 + tchop / 2
+let th2 = th0 + tchop
+meas tran half_high avg vd from=$&th0 to=$&th1
+meas tran half_low avg vd from=$&th1 to=$&th2
+let ripple_mv = abs(half_high - half_low) * 1e3
+let raw_offset_mv = (half_high - half_low) / 2 / 20 * 1e3
+print ripple_mv raw_offset_mv
+
+* gain sampled where ph1 falls, every clock of both windows
+let sum_plus = 0
+let sum_minus = 0
+let count = 0
+let k = 0
+while k < 64
+  let ts = tp0 + k * period + 70e-9
+  meas tran sample find vd at=$&ts
+  let sum_plus = sum_plus + sample
+  let ts = tm0 + k * period + 70e-9
+  meas tran sample find vd at=$&ts
+  let sum_minus = sum_minus + sample
+  let count = count + 1
+  let k = k + 1
+end
+let gain_sampled = (sum_plus - sum_minus) / count / 18e-3
+print gain_sampled
+.endc
+.end

@@ -1,0 +1,135 @@
+cfia_loop
+.include circuit/cfia.sp
+
+* the leaves of cfia are placed here, with its wire loads, so the loop can be broken at
+* the outputs between cfia_amp and cfia_core; double injection (voltage then current)
+* gives the loop gain with both sides loaded as in place
+
+* supply, bias, input at the bridge common mode through 2.5 kohm
+vsupply vdd_chip 0 {vdd}
+vground vss_chip 0 0
+ibias vdd_chip ib_cfia 10u
+rbias vdd_chip ib_cfia 10meg
+vin_p source_p 0 {vexc / 2}
+vin_n source_n 0 {vexc / 2}
+rin_p source_p inp 2.5k
+rin_n source_n inn 2.5k
+vcm_source vcm_lo 0 0.3
+vsum sum 0 0.3
+
+* choppers static
+vchop chop 0 {vdd}
+vchopb chopb 0 0
+
+xcore vdd_chip vss_chip inp inn core_p core_n fbp fbn cms xp xn vbt chop chopb cfia_core
+xamp vdd_chip vss_chip xp xn amp_p amp_n cms vcm_lo ib_cfia vbt chop chopb cfia_amp
+cwop amp_p vss_chip 30f
+cwon amp_n vss_chip 30f
+cwxp xp vss_chip 20f
+cwxn xn vss_chip 20f
+cwcms cms vss_chip 10f
+cwvbt vbt vss_chip 20f
+
+* loop break, differential or common-mode injection set in .control
+vinj_p amp_p core_p dc 0 ac 0
+vinj_n amp_n core_n dc 0 ac 0
+iinj_p 0 core_p dc 0 ac 0
+iinj_n 0 core_n dc 0 ac 0
+
+* int1 input network, static phase set by vph
+vph ph 0 {vdd}
+vphb phb 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+xap_n amp_p ph ap vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xap_p amp_p phb ap vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_n amp_n ph an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_p amp_n phb an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcs_p ap bp cap_cmim w=18.2u l=18.2u
+xcs_n an bn cap_cmim w=18.2u l=18.2u
+xbp_n bp ph vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbp_p bp phb vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbn_n bn ph vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbn_p bn phb vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_n ap ph2 an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_p ap ph2b an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsp_n bp ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsp_p bp ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_n bn ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_p bn ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* bench-only dc paths for the plates left floating in ph2
+rfloat_ap ap vcm_lo 1e12
+rfloat_an an vcm_lo 1e12
+
+.control
+set num_threads=1
+let pm_list = vector(4)
+let k = 0
+foreach phase 1 2
+  if $phase = 2
+    let vdd_level = v(vdd_chip)
+    alter vph dc = 0
+    alter vphb dc = $&vdd_level
+    alter vph2 dc = $&vdd_level
+    alter vph2b dc = 0
+  end
+
+  * operating point asserted first
+  op
+  let out_cm = (v(amp_p) + v(amp_n)) / 2
+  let out_diff = v(amp_p) - v(amp_n)
+  let cm_error_mv = (out_cm - 0.3) * 1e3
+  let offset_mv = out_diff * 1e3
+  let x_level = v(xp)
+  let current_ua = -i(vsupply) * 1e6
+  let op_ok = abs(cm_error_mv) < 50 & abs(offset_mv) < 50 & current_ua > 150 & current_ua < 500
+  echo "phase = $phase"
+  print cm_error_mv offset_mv x_level current_ua op_ok
+
+  * 180: differential loop, 0: common-mode loop
+  foreach sign 180 0
+    * voltage injection
+    alter @vinj_p[acmag] = 1
+    alter @vinj_n[acmag] = 1
+    alter @vinj_n[acphase] = $sign
+    alter @iinj_p[acmag] = 0
+    alter @iinj_n[acmag] = 0
+    ac dec 20 1k 1g
+    let tv = -v(amp_p) / v(core_p)
+    * current injection
+    alter @vinj_p[acmag] = 0
+    alter @vinj_n[acmag] = 0
+    alter @iinj_p[acmag] = 1
+    alter @iinj_n[acmag] = 1
+    alter @iinj_n[acphase] = $sign
+    ac dec 20 1k 1g
+    let iy = -i(vinj_p)
+    let ti = iy / (1 - iy)
+    let tl = (tv * ti - 1) / (tv + ti + 2)
+    let tmag = db(tl)
+    let tph = 180 / pi * cph(tl)
+    meas ac ugf_hz when tmag=0 fall=1
+    meas ac ph_ugf find tph at=ugf_hz
+    meas ac dc_db find tmag at=1k
+    let pm = 180 + ph_ugf
+    * fold the unwrapped phase into -180..180 deg around the crossing
+    while pm > 180
+      let pm = pm - 360
+    end
+    while pm < -180
+      let pm = pm + 360
+    end
+    let pm_list[k] = pm
+    echo "loop = $sign phase $phase"
+    print ugf_hz pm dc_db
+    let k = k + 1
+    alter @iinj_p[acmag] = 0
+    alter @iinj_n[acmag] = 0
+  end
+end
+let pm_deg = min(pm_list[0], pm_list[2])
+let cm_pm_deg = min(pm_list[1], pm_list[3])
+print pm_deg cm_pm_deg
+.endc
+.end

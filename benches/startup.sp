@@ -1,0 +1,2 @@
+startup
+.end

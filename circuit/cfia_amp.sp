@@ -1,0 +1,106 @@
+.subckt cfia_amp VDD VSS XP XN OUTP OUTN CMS VCM_LO IB_CFIA VBT CK CKB
+
+* bias input and tail reference
+xmb1 IB_CFIA IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit of 10 uA
+xmb2 VBT IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmb3 VBT VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit of 10 uA
+
+* nmos cascode bias, folding nodes at 10 uA x 24 kohm
+xmb4 VBNC VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmb5 VBNC VBNC NCR VSS sg13_lv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; cascode density at 10 uA
+xrb1 NCR VSS VSS rppd w=1u l=93u ; 24 kohm
+
+* pmos cascode bias, load drains 10 uA x 25 kohm below VDD
+xmb6 VBPC IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmb7 VBPC VBPC PCR VDD sg13_lv_pmos w=20u l=2u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; cascode density at 10 uA
+xrb2 VDD PCR VSS rppd w=1u l=96u ; 25 kohm
+
+* sink reference, replica cascode puts its drain at the folding node level
+xmb8 VBS VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit, sinks track the tails
+xmb9 XR VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
+xmb10 VBS VBNC XR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; half the folding cascode at half its current
+
+* fixed sinks, kept below the input pair and load current so outputs at VDD recover
+xmsp1 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
+xmsp2 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsp3 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsp4 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsn1 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsn2 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsn3 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsn4 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+
+* sinks set by common-mode feedback
+xmcp1 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
+xmcp2 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcp3 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcp4 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcn1 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcn2 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcn3 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcn4 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+
+* output chopper on the folding nodes
+xmon1 XP CK CSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; under 200 ohm at 0.25 V
+xmop1 XP CKB CSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmon2 XN CK CSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmop2 XN CKB CSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmon3 XP CKB CSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmop3 XP CK CSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmon4 XN CKB CSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmop4 XN CK CSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+
+* folding cascodes
+xmnc1 O1P VBNC CSP VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; 120 um2 for offset, low vdsat
+xmnc2 O1N VBNC CSN VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; 120 um2 for offset, low vdsat
+
+* first stage loads, 20 uA per side
+xmlp1 LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u ; unit ratio at 128 um2 for flicker
+xmlp2 LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+xmln1 LN VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+xmln2 LN VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+
+* load chopper
+xmdp1 LP CKB PSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; under 200 ohm at 0.85 V
+xmdn1 LP CK PSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdp2 LN CKB PSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdn2 LN CK PSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdp3 LP CK PSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdn3 LP CKB PSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdp4 LN CK PSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmdn4 LN CKB PSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+
+* load cascodes
+xmpc1 O1P VBPC PSP VDD sg13_lv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; 80 um2 for offset
+xmpc2 O1N VBPC PSN VDD sg13_lv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; 80 um2 for offset
+
+* second stage
+xmo1 OUTP O1P VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; vgs keeps the cascode saturated
+xmo2 OUTN O1N VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; vgs keeps the cascode saturated
+xmso1a OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
+xmso1b OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso1c OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso1d OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso2a OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso2b OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso2c OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso2d OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+
+* miller compensation
+xrzp O1P ZP VSS rppd w=1u l=9.6u ; 2.5 kohm, above 1/gm of the second stage
+xccp ZP OUTP cap_cmim w=33u l=33u ; 1.6 pF for a 3 MHz loop
+xrzn O1N ZN VSS rppd w=1u l=9.6u
+xccn ZN OUTN cap_cmim w=33u l=33u
+
+* common-mode feedback, degenerated to keep its loop near the differential one
+xmct1 CA VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
+xmct2 CB VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xrd1 CA CMID VSS rppd w=0.5u l=62.5u ; 32 kohm
+xrd2 CMID CB VSS rppd w=0.5u l=62.5u ; 32 kohm
+xmcf1 VCMFB CMS CA CA sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; weak inversion for headroom
+xmcf2 CMD VCM_LO CB CB sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u
+xmcd1 CR VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit, mirrors 1:4 per side
+xmcc1 VCMFB VBNC CR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; replica cascode, drain at the folding node level
+xmcd2 CMD CMD VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; balances the pair
+
+.ends cfia_amp

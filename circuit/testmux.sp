@@ -1,0 +1,2 @@
+.subckt testmux VDD VSS
+.ends

@@ -4,8 +4,8 @@ cfia_dc
 .param period=156.25n
 .param tchop={32 * period}
 .param ramp=1u
-.param tstep1={3 * tchop}
-.param tstep2={6 * tchop}
+.param tstep1={84 * period}
+.param tstep2={160 * period}
 .param vstep=9m
 
 * supply ramp
@@ -32,42 +32,35 @@ ccm vcm_lo 0 10p
 vsum sum 0 pwl(0 0 {ramp} 0.3)
 
 * clocks, 1 ns edges through 50 ohm; chop toggles 2 ns after ph1 falls
+* the delayed phases share the edges of ph1 and ph2 to save time steps
 vph1 ph1_source 0 pulse(0 {vdd} 0 1n 1n 69n {period})
 vph1b ph1b_source 0 pulse({vdd} 0 0 1n 1n 69n {period})
-vph1d ph1d_source 0 pulse(0 {vdd} 3n 1n 1n 69n {period})
-vph1db ph1db_source 0 pulse({vdd} 0 3n 1n 1n 69n {period})
 vph2 ph2_source 0 pulse(0 {vdd} 78n 1n 1n 69n {period})
 vph2b ph2b_source 0 pulse({vdd} 0 78n 1n 1n 69n {period})
-vph2d ph2d_source 0 pulse(0 {vdd} 81n 1n 1n 69n {period})
-vph2db ph2db_source 0 pulse({vdd} 0 81n 1n 1n 69n {period})
 vchop chop_source 0 pulse(0 {vdd} 72n 1n 1n {tchop / 2 - 1n} {tchop})
 vchopb chopb_source 0 pulse({vdd} 0 72n 1n 1n {tchop / 2 - 1n} {tchop})
 rph1 ph1_source ph1 50
 rph1b ph1b_source ph1b 50
-rph1d ph1d_source ph1d 50
-rph1db ph1db_source ph1db 50
 rph2 ph2_source ph2 50
 rph2b ph2b_source ph2b 50
-rph2d ph2d_source ph2d 50
-rph2db ph2db_source ph2db 50
 rchop chop_source chop 50
 rchopb chopb_source chopb 50
 
 xcfia vdd_chip vss_chip inp inn outp outn vcm_lo ib_cfia chop chopb cfia
 
 * int1 input network, 0.5 pF a side
-xap_n outp ph1d ap vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xap_p outp ph1db ap vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xan_n outn ph1d an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xan_p outn ph1db an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xap_n outp ph1 ap vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xap_p outp ph1b ap vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_n outn ph1 an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xan_p outn ph1b an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcs_p ap bp cap_cmim w=18.2u l=18.2u
 xcs_n an bn cap_cmim w=18.2u l=18.2u
 xbp_n bp ph1 vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xbp_p bp ph1b vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xbn_n bn ph1 vcm_lo vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xbn_p bn ph1b vcm_lo vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsh_n ap ph2d an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsh_p ap ph2db an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_n ap ph2 an vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsh_p ap ph2b an vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsp_n bp ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsp_p bp ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsn_n bn ph2 sum vss_chip sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -78,18 +71,18 @@ xsn_p bn ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6
 set num_threads=1
 let period = 156.25e-9
 let tchop = 32 * period
-let stop = 9 * tchop
-tran 2n $&stop 0 5n
+let stop = 236 * period
+tran 2n $&stop 0 10n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 
-* averages over two whole chopper periods after one period of settling
-let t0 = 1 * tchop
-let t1 = 3 * tchop
-let tp0 = 4 * tchop
-let tp1 = 6 * tchop
-let tm0 = 7 * tchop
-let tm1 = 9 * tchop
+* averages over two whole chopper periods, each after 2 us or more of settling
+let t0 = 20 * period
+let t1 = t0 + 2 * tchop
+let tp0 = 96 * period
+let tp1 = tp0 + 2 * tchop
+let tm0 = 172 * period
+let tm1 = tm0 + 2 * tchop
 meas tran avg_zero avg vd from=$&t0 to=$&t1
 meas tran avg_plus avg vd from=$&tp0 to=$&tp1
 meas tran avg_minus avg vd from=$&tm0 to=$&tm1

@@ -83,7 +83,7 @@ foreach phase 1 2
   let offset_mv = out_diff * 1e3
   let x_level = v(xp)
   let current_ua = -i(vsupply) * 1e6
-  let op_ok = abs(cm_error_mv) < 50 & abs(offset_mv) < 50 & current_ua > 150 & current_ua < 500
+  let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500
   echo "phase = $phase"
   print cm_error_mv offset_mv x_level current_ua op_ok
 
@@ -97,6 +97,7 @@ foreach phase 1 2
     alter @iinj_n[acmag] = 0
     ac dec 20 1k 1g
     let tv = -v(amp_p) / v(core_p)
+    set voltage_plot = $curplot
     * current injection
     alter @vinj_p[acmag] = 0
     alter @vinj_n[acmag] = 0
@@ -106,6 +107,7 @@ foreach phase 1 2
     ac dec 20 1k 1g
     let iy = -i(vinj_p)
     let ti = iy / (1 - iy)
+    let tv = {$voltage_plot}.tv
     let tl = (tv * ti - 1) / (tv + ti + 2)
     let tmag = db(tl)
     let tph = 180 / pi * cph(tl)
@@ -114,10 +116,10 @@ foreach phase 1 2
     meas ac dc_db find tmag at=1k
     let pm = 180 + ph_ugf
     * fold the unwrapped phase into -180..180 deg around the crossing
-    while pm > 180
+    while pm gt 180
       let pm = pm - 360
     end
-    while pm < -180
+    while pm lt -180
       let pm = pm + 360
     end
     let pm_list[k] = pm

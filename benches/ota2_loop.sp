@@ -75,6 +75,10 @@ ldib_n inb_n dib_n 1e12
 bdc_b dc_b 0 v = 0.5*(v(ob_p) + v(ob_n)) - v(mid_b) + v(ib_b)
 ldc_b xb.control dc_b 1e12
 
+* starting guesses for the operating point
+.nodeset v(oa_p)=0.55 v(oa_n)=0.55 v(ob_p)=0.55 v(ob_n)=0.55 v(ina_p)=0.3 v(ina_n)=0.3 v(inb_p)=0.3 v(inb_n)=0.3
+.nodeset v(xa.control)=0.3 v(xb.control)=0.3 v(xa.fold_p)=0.2 v(xa.fold_n)=0.2 v(xb.fold_p)=0.2 v(xb.fold_n)=0.2
+
 * injection masters
 vmvd mvd 0 dc 0 ac 0
 vmvc mvc 0 dc 0 ac 0

@@ -80,11 +80,9 @@ xmo2 OUTN O1N VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=3.6p ad=3.6p ps=25.2u pd=2
 xmso1a OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
 xmso1b OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xmso1c OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso1d OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xmso2a OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xmso2b OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xmso2c OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso2d OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * miller compensation
 xrzp O1P ZP VSS rppd w=1u l=9.6u ; 2.5 kohm, above 1/gm of the second stage
@@ -95,8 +93,8 @@ xccn ZN OUTN cap_cmim w=33u l=33u
 * common-mode feedback, degenerated to keep its loop near the differential one
 xmct1 CA VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
 xmct2 CB VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xrd1 CA CMID VSS rppd w=0.5u l=62.5u ; 32 kohm
-xrd2 CMID CB VSS rppd w=0.5u l=62.5u ; 32 kohm
+xrd1 CA CMID VSS rppd w=0.5u l=94u ; 48 kohm, sets the common-mode loop near 3 MHz
+xrd2 CMID CB VSS rppd w=0.5u l=94u ; 48 kohm
 xmcf1 VCMFB CMS CA CA sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; weak inversion for headroom
 xmcf2 CMD VCM_LO CB CB sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u
 xmcd1 CR VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit, mirrors 1:4 per side

@@ -5,7 +5,7 @@ xmn_ib IB IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; sa
 xmn_pbias vbp IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 10 uA into the pmos diode
 xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u ; same density as tail and loads
 xmp_ncas vcasn vbp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the nmos cascode bias
-xmn_ncas vcasn vcasn ncas_foot VSS sg13_lv_nmos w=5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; cascode density
+xmn_ncas vcasn vcasn ncas_foot VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; cascode density
 xr_ncas ncas_foot VSS VSS rppd w=0.5u l=54u ; 28 kOhm, 0.18 V for the sinks, tracks the bias current
 xmn_pcas vcasp IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the pmos cascode bias
 xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; cascode density

@@ -4,12 +4,12 @@
 xmn_ib IB IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; same density as the sinks, so IB sets them
 xmn_pbias vbp IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA into the pmos diode
 xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; same density as tail and loads
-xmp_ncas vcasn vbp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the nmos cascode bias
-xmn_ncas vcasn vcasn ncas_foot VSS sg13_lv_nmos w=5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; cascode density
-xr_ncas ncas_foot VSS VSS rppd w=0.5u l=65u ; 34 kOhm, 0.2 V for the sinks, tracks the bias current
-xmn_pcas vcasp IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the pmos cascode bias
-xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=65u ; 34 kOhm, 0.2 V for the loads
+xmp_ncas vcasn vbp VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; 2.5 uA for the nmos cascode bias
+xmn_ncas vcasn vcasn ncas_foot VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; cascode density
+xr_ncas ncas_foot VSS VSS rppd w=0.5u l=108u ; 56 kOhm, 0.18 V for the sinks, tracks the bias current
+xmn_pcas vcasp IB VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; 2.5 uA for the pmos cascode bias
+xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; cascode density
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=130u ; 68 kOhm, 0.2 V for the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=9p ad=9p ps=63u pd=63u ; 30 uA

@@ -1,2 +1,92 @@
 startup
+.include circuit/cfia.sp
+
+.param ramp=1u
+.param pull=0
+
+* supply ramp
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd_chip 0.2
+
+* bridge, 5 kohm elements, balanced
+vexcite excite 0 pwl(0 0 {ramp} {vexc})
+rbridge_top_p excite bridge_p 5k
+rbridge_bottom_p bridge_p 0 5k
+rbridge_top_n excite bridge_n 5k
+rbridge_bottom_n bridge_n 0 5k
+
+* bench reference
+vreference_p vrefp 0 pwl(0 0 {ramp} {vrefp})
+vreference_n vrefn 0 pwl(0 0 {ramp} {vrefn})
+
+* test switches in normal mode
+rser vdd_chip ser 1k
+rserb serb 0 1k
+rshort short 0 1k
+rshortb vdd_chip shortb 1k
+rstep step 0 1k
+rstepb vdd_chip stepb 1k
+
+* choppers static
+rchop vdd_chip chop 1k
+rchopb chopb 0 1k
+
+xbias vdd_chip 0 ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xmux vdd_chip 0 bridge_p bridge_n inp inn vrefp vrefn vcm_lo ser serb short shortb step stepb testmux
+xcfia vdd_chip 0 inp inn outp outn vcm_lo ib_cfia chop chopb cfia
+
+* ota bias loads, nmos diodes as in the blocks
+xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+
+* int1 input network as load
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
+
+* bench-only pull of both outputs to one rail, released 1 us after the ramp
+* pull 0: none, 1: to the supply, 2: to ground
+vpull_high pull_high 0 pwl(0 {pull * (2 - pull)} {ramp + 1u} {pull * (2 - pull)} {ramp + 1.01u} 0)
+vpull_low pull_low 0 pwl(0 {pull * (pull - 1) / 2} {ramp + 1u} {pull * (pull - 1) / 2} {ramp + 1.01u} 0)
+shigh_p outp vdd_chip pull_high 0 pull_switch
+shigh_n outn vdd_chip pull_high 0 pull_switch
+slow_p outp 0 pull_low 0 pull_switch
+slow_n outn 0 pull_low 0 pull_switch
+.model pull_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+
+.save v(outp) v(outn) v(vcm_lo) @n.xbias.xmn2.nsg13_lv_nmos[ids]
+.control
+set num_threads=1
+let i_core_ua = 1e6
+let cm_error_mv = 0
+foreach ramp 1e-6 1e-3
+  foreach pull 0 1 2
+    alterparam ramp = $ramp
+    alterparam pull = $pull
+    reset
+    let t_core = $ramp + 20e-6
+    let t_end = $ramp + 40e-6
+    let t_stop = t_end + 0.5e-6
+    let t_max = $ramp / 500
+    if t_max < 20e-9
+      let t_max = 20e-9
+    end
+    tran 10n $&t_stop 0 $&t_max
+    meas tran core find @n.xbias.xmn2.nsg13_lv_nmos[ids] at=$&t_core
+    meas tran outp_end find v(outp) at=$&t_end
+    meas tran outn_end find v(outn) at=$&t_end
+    let core_ua = core * 1e6
+    let cm_mv = abs((outp_end + outn_end) / 2 - 0.30) * 1000
+    echo "case ramp $ramp pull $pull: core_ua = $&core_ua, cm_mv = $&cm_mv"
+    if core_ua < i_core_ua
+      let i_core_ua = core_ua
+    end
+    if cm_mv > cm_error_mv
+      let cm_error_mv = cm_mv
+    end
+    destroy all
+  end
+end
+echo "i_core_ua = $&i_core_ua"
+echo "cm_error_mv = $&cm_error_mv"
+.endc
 .end

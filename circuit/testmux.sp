@@ -1,9 +1,9 @@
 .subckt testmux VDD VSS BRP BRN INP INN VREFP VREFN VCM_LO SER SERB SHORT SHORTB STEP STEPB
 
 * series switches
-xmsp BRP SER INP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=9.2u pd=0.6u ; 50 ohm at 0.3 V and 1.08 V, small beside 2.5 kohm
-xmspb BRP SERB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=9.2u pd=0.6u ; helps at fast corners, balances injection
-xmsn BRN SER INN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=9.2u pd=0.6u
+xmsp BRP SER INP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.5p ad=3p ps=21.8u pd=1.2u ; 120 ohm at slow_cold, 5% of the 2.5 kohm source
+xmspb BRP SERB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=9.2u pd=0.6u ; weak at 0.3 V, kept small for input capacitance
+xmsn BRN SER INN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.5p ad=3p ps=21.8u pd=1.2u
 xmsnb BRN SERB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=9.2u pd=0.6u
 
 * short switches

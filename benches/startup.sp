@@ -51,9 +51,9 @@ shigh_p outp vdd_chip pull_high 0 pull_switch
 shigh_n outn vdd_chip pull_high 0 pull_switch
 slow_p outp 0 pull_low 0 pull_switch
 slow_n outn 0 pull_low 0 pull_switch
-.model pull_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+.model pull_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
-.save v(outp) v(outn) v(vcm_lo) @n.xbias.xmn2.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) @n.xbias.xmn2.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 let i_core_ua = 1e6

@@ -18,11 +18,13 @@ $(VENV)/ready: python/requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r python/requirements.txt
 	touch $@
 
-build/ctrl.vvp: rtl/ctrl.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ rtl/ctrl.sv
+RTL := rtl/digital.sv rtl/chop_divider.sv rtl/ctrl.sv
 
-setup: tools $(VENV)/ready build/ctrl.vvp
+build/digital.vvp: tb/digital_cosim.sv $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -s digital_cosim -o $@ tb/digital_cosim.sv $(RTL)
+
+setup: tools $(VENV)/ready build/digital.vvp
 
 sim: setup
 	signoff sim signoff/taimag.toml modulator --corner tt
@@ -33,8 +35,8 @@ pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 logic: setup
-	iverilog -g2012 -o build/ctrl_tb.vvp rtl/ctrl.sv tb/ctrl_tb.sv
-	vvp -n build/ctrl_tb.vvp
+	iverilog -g2012 -s digital_tb -o build/digital_tb.vvp tb/digital_tb.sv tb/digital_cosim.sv $(RTL)
+	vvp -n build/digital_tb.vvp
 
 signoff: setup
 	signoff run signoff/taimag.toml

@@ -13,9 +13,10 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd_chip 0.2
 vground vss_chip 0 0
 
-* bias input, 10 uA with 10 Mohm source impedance
-ibias vdd_chip ib_cfia 10u
-rbias vdd_chip ib_cfia 10meg
+* bias block, unused outputs loaded by the ota bias diodes
+xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xload_ota1 ib_ota1 ib_ota1 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota2 ib_ota2 ib_ota2 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
 
 * input, 2.5 kohm each side at vexc/2, differential 0, +9 mV, -9 mV
 vin_p source_p 0 pwl(0 0 {ramp} {vexc / 2} {tstep1} {vexc / 2} {tstep1 + 10n} {vexc / 2 + vstep / 2}
@@ -94,14 +95,18 @@ let cm_mv = avg_cm * 1e3
 let current_ua = -supply_current * 1e6
 print offset_uv gain cm_mv current_ua
 
-* chopper ripple at zero input, half-period averages (chop toggles 72 ns into a period)
-let th0 = t0 + 72e-9
-let th1 = th0 + tchop / 2
-let th2 = th0 + tchop
-meas tran half_high avg vd from=$&th0 to=$&th1
-meas tran half_low avg vd from=$&th1 to=$&th2
-let ripple_mv = abs(half_high - half_low) * 1e3
-let raw_offset_mv = (half_high - half_low) / 2 / 20 * 1e3
+* chopper ripple at zero input, windows between the chopper's own edges
+* high, low, high halves, so a linear settling drift cancels
+meas tran high_start when v(chop)=0.5 rise=2
+meas tran low_start when v(chop)=0.5 fall=2
+meas tran high2_start when v(chop)=0.5 rise=3
+meas tran high2_end when v(chop)=0.5 fall=3
+meas tran half_high avg vd from=$&high_start to=$&low_start
+meas tran half_low avg vd from=$&low_start to=$&high2_start
+meas tran half_high2 avg vd from=$&high2_start to=$&high2_end
+let ripple = (half_high + half_high2) / 2 - half_low
+let ripple_mv = abs(ripple) * 1e3
+let raw_offset_mv = ripple / 2 / 20 * 1e3
 print ripple_mv raw_offset_mv
 
 * gain sampled where ph1 falls, every clock of both windows

@@ -5,17 +5,20 @@ cfia_loop
 * the outputs between cfia_amp and cfia_core; double injection (voltage then current)
 * gives the loop gain with both sides loaded as in place
 
-* supply, bias, input at the bridge common mode through 2.5 kohm
+* supply, input at the bridge common mode through 2.5 kohm
 vsupply vdd_chip 0 {vdd}
 vground vss_chip 0 0
-ibias vdd_chip ib_cfia 10u
-rbias vdd_chip ib_cfia 10meg
 vin_p source_p 0 {vexc / 2}
 vin_n source_n 0 {vexc / 2}
 rin_p source_p inp 2.5k
 rin_n source_n inn 2.5k
 vcm_source vcm_lo 0 0.3
 vsum sum 0 0.3
+
+* bias block, unused outputs loaded by the ota bias diodes
+xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xload_ota1 ib_ota1 ib_ota1 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota2 ib_ota2 ib_ota2 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
 
 * choppers static
 vchop chop 0 {vdd}
@@ -64,8 +67,11 @@ rfloat_an an vcm_lo 1e12
 
 .control
 set num_threads=1
-let pm_list = vector(4)
-let k = 0
+set op_good = 0
+set crossings = 0
+set pm_min = 180
+set cm_pm_min = 180
+set gain_min = 200
 foreach phase 1 2
   if $phase = 2
     let vdd_level = v(vdd_chip)
@@ -75,7 +81,7 @@ foreach phase 1 2
     alter vph2b dc = 0
   end
 
-  * operating point asserted first
+  * operating point asserted first, no figure unless it holds in both phases
   op
   let out_cm = (v(amp_p) + v(amp_n)) / 2
   let out_diff = v(amp_p) - v(amp_n)
@@ -83,55 +89,88 @@ foreach phase 1 2
   let offset_mv = out_diff * 1e3
   let x_level = v(xp)
   let current_ua = -i(vsupply) * 1e6
-  let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500
+  let core_ua = @n.xbias.xmn2.nsg13_lv_nmos[ids] * 1e6
+  let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500 and core_ua gt 5
   echo "phase = $phase"
-  print cm_error_mv offset_mv x_level current_ua op_ok
+  print cm_error_mv offset_mv x_level current_ua core_ua op_ok
+  if op_ok
+    let count = $op_good + 1
+    set op_good = "$&count"
 
-  * 180: differential loop, 0: common-mode loop
-  foreach sign 180 0
-    * voltage injection
-    alter @vinj_p[acmag] = 1
-    alter @vinj_n[acmag] = 1
-    alter @vinj_n[acphase] = $sign
-    alter @iinj_p[acmag] = 0
-    alter @iinj_n[acmag] = 0
-    ac dec 20 1k 1g
-    let tv = -v(amp_p) / v(core_p)
-    set voltage_plot = $curplot
-    * current injection
-    alter @vinj_p[acmag] = 0
-    alter @vinj_n[acmag] = 0
-    alter @iinj_p[acmag] = 1
-    alter @iinj_n[acmag] = 1
-    alter @iinj_n[acphase] = $sign
-    ac dec 20 1k 1g
-    let iy = -i(vinj_p)
-    let ti = iy / (1 - iy)
-    let tv = {$voltage_plot}.tv
-    let tl = (tv * ti - 1) / (tv + ti + 2)
-    let tmag = db(tl)
-    let tph = 180 / pi * cph(tl)
-    meas ac ugf_hz when tmag=0 fall=1
-    meas ac ph_ugf find tph at=ugf_hz
-    meas ac dc_db find tmag at=1k
-    let pm = 180 + ph_ugf
-    * fold the unwrapped phase into -180..180 deg around the crossing
-    while pm gt 180
-      let pm = pm - 360
+    * 180: differential loop, 0: common-mode loop
+    foreach sign 180 0
+      * voltage injection
+      alter @vinj_p[acmag] = 1
+      alter @vinj_n[acmag] = 1
+      alter @vinj_n[acphase] = $sign
+      alter @iinj_p[acmag] = 0
+      alter @iinj_n[acmag] = 0
+      ac dec 20 1k 1g
+      let tv = -v(amp_p) / v(core_p)
+      set voltage_plot = $curplot
+      * current injection
+      alter @vinj_p[acmag] = 0
+      alter @vinj_n[acmag] = 0
+      alter @iinj_p[acmag] = 1
+      alter @iinj_n[acmag] = 1
+      alter @iinj_n[acphase] = $sign
+      ac dec 20 1k 1g
+      let iy = -i(vinj_p)
+      let ti = iy / (1 - iy)
+      let tv = {$voltage_plot}.tv
+      let tl = (tv * ti - 1) / (tv + ti + 2)
+      let tmag = db(tl)
+      let tph = 180 / pi * cph(tl)
+      let ugf_hz = -1
+      meas ac ugf_hz when tmag=0 fall=1
+      let gain_1k_db = tmag[0]
+      if ugf_hz gt 0
+        meas ac ph_ugf find tph at=$&ugf_hz
+        let pm = 180 + ph_ugf
+        * fold the unwrapped phase into -180..180 deg around the crossing
+        while pm gt 180
+          let pm = pm - 360
+        end
+        while pm lt -180
+          let pm = pm + 360
+        end
+        let count = $crossings + 1
+        set crossings = "$&count"
+        echo "loop $sign, phase $phase: crossing $&ugf_hz Hz, margin $&pm deg, $&gain_1k_db dB at 1 kHz"
+        if $sign = 180
+          let worst = $pm_min
+          if pm lt worst
+            set pm_min = "$&pm"
+          end
+          let worst = $gain_min
+          if gain_1k_db lt worst
+            set gain_min = "$&gain_1k_db"
+          end
+        else
+          let worst = $cm_pm_min
+          if pm lt worst
+            set cm_pm_min = "$&pm"
+          end
+        end
+      else
+        echo "loop $sign, phase $phase: no unity-gain crossing"
+      end
+      alter @iinj_p[acmag] = 0
+      alter @iinj_n[acmag] = 0
     end
-    while pm lt -180
-      let pm = pm + 360
-    end
-    let pm_list[k] = pm
-    echo "loop = $sign phase $phase"
-    print ugf_hz pm dc_db
-    let k = k + 1
-    alter @iinj_p[acmag] = 0
-    alter @iinj_n[acmag] = 0
   end
 end
-let pm_deg = min(pm_list[0], pm_list[2])
-let cm_pm_deg = min(pm_list[1], pm_list[3])
-print pm_deg cm_pm_deg
+
+if $op_good = 2
+  if $crossings = 4
+    echo "pm_deg = $pm_min"
+    echo "cm_pm_deg = $cm_pm_min"
+    echo "loop_gain_db = $gain_min"
+  else
+    echo "a loop has no unity-gain crossing, no margin figure"
+  end
+else
+  echo "operating point out of its window, no margin figure"
+end
 .endc
 .end

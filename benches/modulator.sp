@@ -26,35 +26,55 @@ vreference_n reference_n 0 pwl(0 0 {ramp} {vrefn})
 rreference_p reference_p vrefp_chip 50
 rreference_n reference_n vrefn_chip 50
 
-* tester clock and reset, 1 ns edges through 50 ohm
-vclock clock_source 0 pulse(0 {vdd} {release - period / 2} 1n 1n {period / 2 - 1n} {period})
+* tester clock from time zero and reset released after the ramp, 1 ns edges through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rreset reset_source rst_n 50
 vtest test 0 0
 
-xchip vdd_chip vss_chip bridge_p bridge_n vrefp_chip vrefn_chip clk rst_n bs ser_d short_d step_d taimag
+xchip vdd_chip vss_chip bridge_p bridge_n vrefp_chip vrefn_chip clk rst_n bs chop_d ser_d short_d step_d taimag
 cpin_bs bs 0 1p
 
-* controller
+* digital top in icarus
+* the input band keeps the bridge's switching smooth; the wrapper holds the last 0 or 1 inside it
 abridge_in [clk rst_n test bs] [clk_d rst_n_d test_d bs_d] logic_in
-.model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-actrl [clk_d rst_n_d test_d bs_d] [ser_q short_q step_q tdone_q c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"]
-abridge_out [ser_q short_q step_q] [ser_d short_d step_d] logic_out
+.model logic_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd})
+adigital [clk_d rst_n_d test_d bs_d] [chop_q ser_q short_q step_q tdone_q c8 c7 c6 c5 c4 c3 c2 c1 c0] digital
+.model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/digital.vvp"]
+abridge_out [chop_q ser_q short_q step_q] [chop_d ser_d short_d step_d] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-.save v(clk) v(bs) v(pol) v(xchip.ph2d) v(supply) i(vsupply)
+.save v(clk) v(bs) v(pol) v(xchip.ph2d) v(xchip.chop) v(xchip.cfia_outp) v(xchip.cfia_outn) v(supply) i(vsupply)
 .control
 set num_threads=1
+* leave trtol at 1, which xspice sets, and cap the step at 1 ns: a longer step across a clock
+* edge, rejected for its error, makes ngspice retry from a solution that the osdi models blew up
 let period = 156.25e-9
 let stop = 2e-6 + (64 + 256) * period + 10e-9
 let start = stop - 256 * period
-tran 1n $&stop 0 2n
+tran 1n $&stop 0 1n
 meas tran supply_current avg i(vsupply) from=$&start to=$&stop
 meas tran supply_voltage avg v(supply) from=$&start to=$&stop
 let power_mw = -supply_current * supply_voltage * 1e3
 print power_mw
+
+* chopper period from two rising edges in the window
+meas tran chop_first when v(xchip.chop)=0.6 rise=2
+meas tran chop_next when v(xchip.chop)=0.6 rise=3
+let chop_period_clocks = (chop_next - chop_first) / period
+print chop_period_clocks
+
+* cfia output common mode before reset is released
+let cfia_cm = (v(xchip.cfia_outp) + v(xchip.cfia_outn)) / 2 - 0.3
+meas tran cfia_cm_high max cfia_cm from=1.5e-6 to=2e-6
+meas tran cfia_cm_low min cfia_cm from=1.5e-6 to=2e-6
+let cfia_cm_reset_mv = (abs(cfia_cm_high) + abs(cfia_cm_low) + abs(abs(cfia_cm_high) - abs(cfia_cm_low))) / 2 * 1e3
+print cfia_cm_reset_mv
+
+* cpu time in the log
+rusage trantime traniter tranpoints
+
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.data v(clk) v(bs) v(pol) v(xchip.ph2d)

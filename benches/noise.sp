@@ -4,11 +4,14 @@ noise
 * keep the sparse solver, because klu breaks .noise
 .options sparse
 
-* supply and bias, 10 uA with 10 Mohm source impedance
+* supply
 vsupply vdd_chip 0 {vdd}
 vground vss_chip 0 0
-ibias vdd_chip ib_cfia 10u
-rbias vdd_chip ib_cfia 10meg
+
+* bias block, unused outputs loaded by the ota bias diodes
+xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xload_ota1 ib_ota1 ib_ota1 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota2 ib_ota2 ib_ota2 vss_chip vss_chip sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
 
 * bridge as 2.5 kohm noiseless sources at vexc/2, signal in series on the positive side
 vbridge bridge 0 {vexc / 2}
@@ -35,29 +38,34 @@ xcs_n an vcm_lo cap_cmim w=18.2u l=18.2u
 .control
 set num_threads=1
 
-* operating point asserted first
+* operating point asserted first, no figure unless it holds
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let cm_error_mv = (out_cm - 0.3) * 1e3
 let offset_mv = (v(outp) - v(outn)) * 1e3
 let current_ua = -i(vsupply) * 1e6
-let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500
-print cm_error_mv offset_mv current_ua op_ok
+let core_ua = @n.xbias.xmn2.nsg13_lv_nmos[ids] * 1e6
+let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500 and core_ua gt 5
+print cm_error_mv offset_mv current_ua core_ua op_ok
 
-* white band, 175 to 225 kHz
-noise v(outp, outn) vsignal lin 11 175k 225k
-setplot noise1
-let density = inoise_spectrum
-let vn_nv = sqrt(mean(density * density)) * 1e9
-print vn_nv
+if op_ok
+  * white band, 175 to 225 kHz
+  noise v(outp, outn) vsignal lin 11 175k 225k
+  setplot noise1
+  let density = inoise_spectrum
+  let vn_nv = sqrt(mean(density * density)) * 1e9
+  print vn_nv
 
-* flicker share at 200 kHz from a 1/f fit between 50 kHz and 800 kHz
-noise v(outp, outn) vsignal lin 2 50k 800k
-setplot noise3
-let power = inoise_spectrum * inoise_spectrum
-let flicker = (power[0] - power[1]) / (1 / 50e3 - 1 / 800e3)
-let white = power[1] - flicker / 800e3
-let flicker_share = (flicker / 200e3) / (white + flicker / 200e3)
-print flicker_share
+  * flicker share at 200 kHz from a 1/f fit between 50 kHz and 800 kHz
+  noise v(outp, outn) vsignal lin 2 50k 800k
+  setplot noise3
+  let power = inoise_spectrum * inoise_spectrum
+  let flicker = (power[0] - power[1]) / (1 / 50e3 - 1 / 800e3)
+  let white = power[1] - flicker / 800e3
+  let flicker_share = (flicker / 200e3) / (white + flicker / 200e3)
+  print flicker_share
+else
+  echo "operating point out of its window, no noise figure"
+end
 .endc
 .end

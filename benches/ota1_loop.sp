@@ -14,9 +14,13 @@ vhi hi 0 {vdd}
 vrt rt 0 1
 xrt rt 0 0 rppd w=1u l=2u ; copy of the cell's break resistor, measures it
 
-* one bias block per copy
-xbias_a VDD VSS nc_a1 ib_a nc_a2 mid_a bias
-xbias_b VDD VSS nc_b1 ib_b nc_b2 mid_b bias
+* one bias block per copy, unused outputs loaded by the other blocks' bias diodes
+xbias_a VDD VSS ib_cfia_a ib_a ib_ota2_a mid_a bias
+xload_cfia_a ib_cfia_a ib_cfia_a VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xload_ota2_a ib_ota2_a ib_ota2_a VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xbias_b VDD VSS ib_cfia_b ib_b ib_ota2_b mid_b bias
+xload_cfia_b ib_cfia_b ib_cfia_b VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xload_ota2_b ib_ota2_b ib_ota2_b VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
 
 * copy a: ph1 connection
 vdd_a VDD sup_a 0
@@ -106,128 +110,147 @@ let rbreak = -1/i(vrt)
 set rb = "$&rbreak"
 print rbreak
 print v(xa.fold_p) v(xa.load_p) v(xa.tail) v(xa.control) v(ib_a) v(xa.vcasn) v(xa.vcasp)
-alter vmvd acmag = 1
-ac dec 20 1k 10g
-alter vmvd acmag = 0
-alter vmid acmag = 1
-ac dec 20 1k 10g
-alter vmid acmag = 0
-alter vmvc acmag = 1
-ac dec 20 1k 10g
-alter vmvc acmag = 0
-alter vmic acmag = 1
-ac dec 20 1k 10g
-set pm_min = 180
-set cm_pm_min = 180
-setplot ac2
-let tv = -ac1.v(oa_p)/ac1.v(fa_p)
-let i_f = -ac2.i(vsa_p)
-let ti = (1 - i_f)/i_f
-let t_dm_a = (tv*ti - 1)/(tv + ti + 2)
-let mag_dm_a = abs(t_dm_a)
-let ph_dm_a = 180/pi*cph(t_dm_a)
-let ph0 = ph_dm_a[0]
-let ph_dm_a = ph_dm_a - 360*floor((ph0 + 180)/360)
-let ugf = 0
-let pm = 0
-meas ac ugf when mag_dm_a=1 fall=1
-meas ac phx find ph_dm_a at=ugf
-if ugf > 0
-  let pm = 180 + phx
-end
-let dc_dm_a = 20*log10(mag_dm_a[0])
-echo "dm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_a"
-let cur = $pm_min
-if pm < cur
-  set pm_min = "$&pm"
-end
-setplot ac4
-let tv = -ac3.v(xa.control)/(ac3.v(xa.control) + $rb)
-let i_f = (ac4.v(xa.control) - ac4.v(xa.control_gate))/$rb
-let ti = (1 - i_f)/i_f
-let t_cm_a = (tv*ti - 1)/(tv + ti + 2)
-let mag_cm_a = abs(t_cm_a)
-let ph_cm_a = 180/pi*cph(t_cm_a)
-let ph0 = ph_cm_a[0]
-let ph_cm_a = ph_cm_a - 360*floor((ph0 + 180)/360)
-let ugf = 0
-let pm = 0
-meas ac ugf when mag_cm_a=1 fall=1
-meas ac phx find ph_cm_a at=ugf
-if ugf > 0
-  let pm = 180 + phx
-end
-let dc_cm_a = 20*log10(mag_cm_a[0])
-echo "cm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_a"
-let cur = $cm_pm_min
-if pm < cur
-  set cm_pm_min = "$&pm"
-end
-setplot ac2
-let tv = -ac1.v(ob_p)/ac1.v(fb_p)
-let i_f = -ac2.i(vsb_p)
-let ti = (1 - i_f)/i_f
-let t_dm_b = (tv*ti - 1)/(tv + ti + 2)
-let mag_dm_b = abs(t_dm_b)
-let ph_dm_b = 180/pi*cph(t_dm_b)
-let ph0 = ph_dm_b[0]
-let ph_dm_b = ph_dm_b - 360*floor((ph0 + 180)/360)
-let ugf = 0
-let pm = 0
-meas ac ugf when mag_dm_b=1 fall=1
-meas ac phx find ph_dm_b at=ugf
-if ugf > 0
-  let pm = 180 + phx
-end
-let dc_dm_b = 20*log10(mag_dm_b[0])
-echo "dm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_b"
-let cur = $pm_min
-if pm < cur
-  set pm_min = "$&pm"
-end
-setplot ac4
-let tv = -ac3.v(xb.control)/(ac3.v(xb.control) + $rb)
-let i_f = (ac4.v(xb.control) - ac4.v(xb.control_gate))/$rb
-let ti = (1 - i_f)/i_f
-let t_cm_b = (tv*ti - 1)/(tv + ti + 2)
-let mag_cm_b = abs(t_cm_b)
-let ph_cm_b = 180/pi*cph(t_cm_b)
-let ph0 = ph_cm_b[0]
-let ph_cm_b = ph_cm_b - 360*floor((ph0 + 180)/360)
-let ugf = 0
-let pm = 0
-meas ac ugf when mag_cm_b=1 fall=1
-meas ac phx find ph_cm_b at=ugf
-if ugf > 0
-  let pm = 180 + phx
-end
-let dc_cm_b = 20*log10(mag_cm_b[0])
-echo "cm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_b"
-let cur = $cm_pm_min
-if pm < cur
-  set cm_pm_min = "$&pm"
-end
-* dc gain over +-0.3 V differential output, copy a
-dc vset -0.36 0.36 0.02
-let vod = v(oa_p) - v(oa_n)
-let vid = v(ina_p) - v(ina_n)
-let gain = deriv(vod)/deriv(vid)
-let gsel = gain
-let gain_db = 200
-let k = 0
-while k < length(vod)
-  if abs(vod[k]) <= 0.305
-    if 20*log10(abs(gain[k])) < gain_db
-      let gain_db = 20*log10(abs(gain[k]))
-    end
+
+* no figure unless the operating point holds
+if op_ok
+  alter vmvd acmag = 1
+  ac dec 20 1k 10g
+  alter vmvd acmag = 0
+  alter vmid acmag = 1
+  ac dec 20 1k 10g
+  alter vmid acmag = 0
+  alter vmvc acmag = 1
+  ac dec 20 1k 10g
+  alter vmvc acmag = 0
+  alter vmic acmag = 1
+  ac dec 20 1k 10g
+  set pm_min = 180
+  set crossings = 0
+  set cm_pm_min = 180
+  setplot ac2
+  let tv = -ac1.v(oa_p)/ac1.v(fa_p)
+  let i_f = -ac2.i(vsa_p)
+  let ti = (1 - i_f)/i_f
+  let t_dm_a = (tv*ti - 1)/(tv + ti + 2)
+  let mag_dm_a = abs(t_dm_a)
+  let ph_dm_a = 180/pi*cph(t_dm_a)
+  let ph0 = ph_dm_a[0]
+  let ph_dm_a = ph_dm_a - 360*floor((ph0 + 180)/360)
+  let ugf = 0
+  let pm = 0
+  meas ac ugf when mag_dm_a=1 fall=1
+  if ugf > 0
+    meas ac phx find ph_dm_a at=ugf
+    let pm = 180 + phx
+    let count = $crossings + 1
+    set crossings = "$&count"
   end
-  let k = k + 1
+  let dc_dm_a = 20*log10(mag_dm_a[0])
+  echo "dm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_a"
+  let cur = $pm_min
+  if pm < cur
+    set pm_min = "$&pm"
+  end
+  setplot ac4
+  let tv = -ac3.v(xa.control)/(ac3.v(xa.control) + $rb)
+  let i_f = (ac4.v(xa.control) - ac4.v(xa.control_gate))/$rb
+  let ti = (1 - i_f)/i_f
+  let t_cm_a = (tv*ti - 1)/(tv + ti + 2)
+  let mag_cm_a = abs(t_cm_a)
+  let ph_cm_a = 180/pi*cph(t_cm_a)
+  let ph0 = ph_cm_a[0]
+  let ph_cm_a = ph_cm_a - 360*floor((ph0 + 180)/360)
+  let ugf = 0
+  let pm = 0
+  meas ac ugf when mag_cm_a=1 fall=1
+  if ugf > 0
+    meas ac phx find ph_cm_a at=ugf
+    let pm = 180 + phx
+    let count = $crossings + 1
+    set crossings = "$&count"
+  end
+  let dc_cm_a = 20*log10(mag_cm_a[0])
+  echo "cm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_a"
+  let cur = $cm_pm_min
+  if pm < cur
+    set cm_pm_min = "$&pm"
+  end
+  setplot ac2
+  let tv = -ac1.v(ob_p)/ac1.v(fb_p)
+  let i_f = -ac2.i(vsb_p)
+  let ti = (1 - i_f)/i_f
+  let t_dm_b = (tv*ti - 1)/(tv + ti + 2)
+  let mag_dm_b = abs(t_dm_b)
+  let ph_dm_b = 180/pi*cph(t_dm_b)
+  let ph0 = ph_dm_b[0]
+  let ph_dm_b = ph_dm_b - 360*floor((ph0 + 180)/360)
+  let ugf = 0
+  let pm = 0
+  meas ac ugf when mag_dm_b=1 fall=1
+  if ugf > 0
+    meas ac phx find ph_dm_b at=ugf
+    let pm = 180 + phx
+    let count = $crossings + 1
+    set crossings = "$&count"
+  end
+  let dc_dm_b = 20*log10(mag_dm_b[0])
+  echo "dm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_b"
+  let cur = $pm_min
+  if pm < cur
+    set pm_min = "$&pm"
+  end
+  setplot ac4
+  let tv = -ac3.v(xb.control)/(ac3.v(xb.control) + $rb)
+  let i_f = (ac4.v(xb.control) - ac4.v(xb.control_gate))/$rb
+  let ti = (1 - i_f)/i_f
+  let t_cm_b = (tv*ti - 1)/(tv + ti + 2)
+  let mag_cm_b = abs(t_cm_b)
+  let ph_cm_b = 180/pi*cph(t_cm_b)
+  let ph0 = ph_cm_b[0]
+  let ph_cm_b = ph_cm_b - 360*floor((ph0 + 180)/360)
+  let ugf = 0
+  let pm = 0
+  meas ac ugf when mag_cm_b=1 fall=1
+  if ugf > 0
+    meas ac phx find ph_cm_b at=ugf
+    let pm = 180 + phx
+    let count = $crossings + 1
+    set crossings = "$&count"
+  end
+  let dc_cm_b = 20*log10(mag_cm_b[0])
+  echo "cm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_b"
+  let cur = $cm_pm_min
+  if pm < cur
+    set cm_pm_min = "$&pm"
+  end
+  * dc gain over +-0.3 V differential output, copy a
+  dc vset -0.36 0.36 0.02
+  let vod = v(oa_p) - v(oa_n)
+  let vid = v(ina_p) - v(ina_n)
+  let gain = deriv(vod)/deriv(vid)
+  let gsel = gain
+  let gain_db = 200
+  let k = 0
+  while k < length(vod)
+    if abs(vod[k]) <= 0.305
+      if 20*log10(abs(gain[k])) < gain_db
+        let gain_db = 20*log10(abs(gain[k]))
+      end
+    end
+    let k = k + 1
+  end
+  let gain0_db = 20*log10(abs(gain[18]))
+  print vod vid gain
+  if $crossings = 4
+    echo "pm_deg = $pm_min"
+    echo "cm_pm_deg = $cm_pm_min"
+  else
+    echo "a loop has no unity-gain crossing, no margin figure"
+  end
+  echo "gain_db = $&gain_db"
+  echo "gain0_db = $&gain0_db"
+else
+  echo "operating point out of its window, no figure"
 end
-let gain0_db = 20*log10(abs(gain[18]))
-print vod vid gain
-echo "pm_deg = $pm_min"
-echo "cm_pm_deg = $cm_pm_min"
-echo "gain_db = $&gain_db"
-echo "gain0_db = $&gain0_db"
 .endc
 .end

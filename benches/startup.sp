@@ -5,8 +5,8 @@ startup
 .param pull=0
 
 * supply ramp
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
-rsupply supply vdd_chip 0.2
+* drive the chip supply directly, because 0.2 ohm in series took 28000 steps on the 1 ms ramp
+vsupply vdd_chip 0 pwl(0 0 {ramp} {vdd})
 
 * bridge, 5 kohm elements, balanced
 vexcite excite 0 pwl(0 0 {ramp} {vexc})
@@ -36,8 +36,8 @@ xmux vdd_chip 0 bridge_p bridge_n inp inn vrefp vrefn vcm_lo ser serb short shor
 xcfia vdd_chip 0 inp inn outp outn vcm_lo ib_cfia chop chopb cfia
 
 * ota bias loads, nmos diodes as in the blocks
-xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
 
 * int1 input network as load
 cload_p outp 0 0.5p
@@ -56,8 +56,11 @@ slow_n outn 0 pull_low 0 pull_switch
 .save v(outp) v(outn) @n.xbias.xmn2.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
-let i_core_ua = 1e6
-let cm_error_mv = 0
+
+* worst-of figures start failing and count only finished cases
+set finished = 0
+set i_core_worst = 0
+set cm_error_worst = 1000
 foreach ramp 1e-6 1e-3
   foreach pull 0 1 2
     alterparam ramp = $ramp
@@ -66,27 +69,54 @@ foreach ramp 1e-6 1e-3
     let t_core = $ramp + 20e-6
     let t_end = $ramp + 40e-6
     let t_stop = t_end + 0.5e-6
-    let t_max = $ramp / 500
+    * step at most ramp/5000, because the cfia's common-mode transition near 0.48 V
+    * stopped the 1 ms ramp at fast_cold with ramp/500
+    let t_max = $ramp / 5000
     if t_max < 20e-9
       let t_max = 20e-9
     end
+    let t_last = 0
     tran 10n $&t_stop 0 $&t_max
+    let t_last = time[length(time) - 1]
+    let core = -1
+    let outp_end = 0
+    let outn_end = 0
     meas tran core find @n.xbias.xmn2.nsg13_lv_nmos[ids] at=$&t_core
     meas tran outp_end find v(outp) at=$&t_end
     meas tran outn_end find v(outn) at=$&t_end
-    let core_ua = core * 1e6
-    let cm_mv = abs((outp_end + outn_end) / 2 - 0.30) * 1000
-    echo "case ramp $ramp pull $pull: core_ua = $&core_ua, cm_mv = $&cm_mv"
-    if core_ua < i_core_ua
-      let i_core_ua = core_ua
-    end
-    if cm_mv > cm_error_mv
-      let cm_error_mv = cm_mv
+    if t_last ge t_stop - 1e-9 and core gt 0
+      let core_ua = core * 1e6
+      let cm_mv = abs((outp_end + outn_end) / 2 - 0.30) * 1000
+      echo "case ramp $ramp pull $pull: finished, core $&core_ua uA, output common-mode error $&cm_mv mV"
+      if $finished = 0
+        set i_core_worst = "$&core_ua"
+        set cm_error_worst = "$&cm_mv"
+      else
+        let worst = $i_core_worst
+        if core_ua lt worst
+          set i_core_worst = "$&core_ua"
+        end
+        let worst = $cm_error_worst
+        if cm_mv gt worst
+          set cm_error_worst = "$&cm_mv"
+        end
+      end
+      let count = $finished + 1
+      set finished = "$&count"
+    else
+      echo "case ramp $ramp pull $pull: stopped at $&t_last s of $&t_stop s"
     end
     destroy all
   end
 end
-echo "i_core_ua = $&i_core_ua"
-echo "cm_error_mv = $&cm_error_mv"
+
+echo "cases_finished = $finished"
+if $finished = 6
+  echo "i_core_ua = $i_core_worst"
+  echo "cm_error_mv = $cm_error_worst"
+else
+  echo "i_core_ua = 0"
+  echo "cm_error_mv = 1000"
+end
 .endc
 .end

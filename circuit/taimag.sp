@@ -1,4 +1,4 @@
-.subckt taimag VDD VSS INP INN VREFP VREFN CLK RST_N BS SER_D SHORT_D STEP_D
+.subckt taimag VDD VSS INP INN VREFP VREFN CLK RST_N BS CHOP_D SER_D SHORT_D STEP_D
 
 * front end
 xmux VDD VSS INP INN CFIA_INP CFIA_INN VREFP VREFN VCM_LO SER SERB SHORT SHORTB STEP STEPB testmux
@@ -10,7 +10,7 @@ xmodulator VDD VSS CFIA_OUTP CFIA_OUTN VCM_LO VCM_MID VREFP VREFN IB_OTA1 IB_OTA
 
 * bias and clocks
 xbias VDD VSS IB_CFIA IB_OTA1 IB_OTA2 VCM_MID bias
-xclock VDD VSS CLK RST_N BIT BITB PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB CHOP CHOPB clkgen
+xclock VDD VSS CLK RST_N CHOP_D BIT BITB PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB CHOP CHOPB clkgen
 
 * test switch drivers
 xser_buffer SER SER_D VDD VSS sg13g2_buf_2
@@ -33,6 +33,7 @@ cw_vcm_mid VCM_MID VSS 50f
 cw_ib_cfia IB_CFIA VSS 20f
 cw_ib_ota1 IB_OTA1 VSS 30f
 cw_ib_ota2 IB_OTA2 VSS 30f
+cw_chop_d CHOP_D VSS 20f
 cw_chop CHOP VSS 40f
 cw_chopb CHOPB VSS 40f
 cw_ph1 PH1 VSS 40f

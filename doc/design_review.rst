@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who read only
-the specification, the plan and the locked limits and worked concrete cases through it. The
-table keeps each finding, the fix taken into the plan, and the run or test meant to cover
-it. The first cut is not finished: no bench named here has yet run on the whole set of
-blocks, so every finding is still open.
+The architecture was reviewed before any circuit was designed, in three independent
+readings of the specification, the plan and the locked limits alone, each working concrete
+cases through the plan. The first landing and the later change of the plan were reviewed
+the same way, in one independent reading each. The tables keep each finding, the fix taken
+into the plan, the run or test that covers it, and its status.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +24,14 @@ blocks, so every finding is still open.
      - Loop benches add bench-only DC paths that open above 1 Hz and assert the operating
        point before reading margins.
      - ota1_loop, ota2_loop
-     - open
+     - met: both loop benches assert the operating point, 70.3 deg or more
    * - R2
      - In ph1 the feedback factor rises and the load falls, so a margin found in ph2 can be
        far lower in ph1.
      - costs margin
      - pm_deg and cm_pm_deg are the worse of the ph1 and ph2 connections.
      - ota1_loop, ota2_loop
-     - open
+     - met: worse of both phases at every corner
    * - R3
      - With a1 = b1 = 0.5, int1 swings to about 1 Vref at +-9 mV and reaches the edges of
        the folded cascode. VCM_MID is VDD/2, not 0.60 V.
@@ -44,7 +44,7 @@ blocks, so every finding is still open.
      - costs margin
      - The comparator fires when ph1 rises; BS settles 10 ns before ph2d.
      - modulator (bs_lead_ns)
-     - open
+     - met: BS settles 79.1 ns or more before ph2d at every corner (bs_lead_ns)
    * - R5
      - A 3-sigma raw CFIA offset gives ripple that, with the signal, exceeds the output
        swing.
@@ -66,7 +66,7 @@ blocks, so every finding is still open.
      - The CMFB sets the first stage's sink current; startup ramps bias and CFIA and
        starts the outputs from each rail.
      - startup (cm_error_mv)
-     - open
+     - met: six of six cases, output common mode within 8.3 mV at every corner
    * - R8
      - An edge-triggered controller with TEST high through the supply ramp starts too early
        or never; TEST dropped in the step window leaves TDONE set.
@@ -80,7 +80,7 @@ blocks, so every finding is still open.
      - costs margin
      - Core current at least 7 uA at every corner.
      - startup at every corner
-     - open, corner work
+     - met at the four corners, 7.58 uA at slow_cold; the crossings are not run
    * - R10
      - A folding cascode's threshold error is divided only by about 50, so cascode
        mismatch reaches the input offset.
@@ -107,7 +107,7 @@ blocks, so every finding is still open.
      - Polarity is a row condition, faults aim at short rows, a whole-circuit clock is held
        to 1.5 s of one core.
      - timed 64-clock run, CI wall time
-     - open
+     - open: the clean sign-off run took 64 minutes on 8 cores, with no planted fault yet
    * - R14
      - int1's sampling kick leaves a gain error at the end of ph1 that an averaged gain
        cannot see.
@@ -121,3 +121,109 @@ blocks, so every finding is still open.
      - Full scale is the modulator's, so -6 dBFS is 9 mV peak at the input.
      - model bench, not built
      - open, model work
+
+Review of the first landing and of the plan change
+--------------------------------------------------
+
+The first landing was run at the typical corner and read against the plan, and the plan
+change that followed (divider into the RTL, RC delays, a shorter testmux string, a banded
+input bridge) was read against the whole plan. Findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 12 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - R16
+     - A whole-circuit clock cost 15 s of one core, so the modulator bench needed about
+       80 minutes and testmode over 3 hours.
+     - blocks the whole-circuit rows
+     - Divider in the RTL, one retiming flop, RC delays in clkgen (388 to 82 MOS), 12 rppd
+       in the testmux string, klu.
+     - modulator run times (note Simulation time)
+     - not met: 3.8 s a clock at fast_cold with the 1 ns step every corner needs, against
+       a goal of 2.5 s; the attempts are recorded
+   * - R17
+     - Whole-circuit runs stopped with 'timestep too small' at clock edges.
+     - blocks every whole-circuit row
+     - The input bridge has a band. The stop was traced to ngspice retrying a rejected
+       step from a solution that the OSDI models blew up; the benches keep trtol at 1 and
+       cap the step at 1 ns.
+     - modulator and testmode at every corner (note Transient stops)
+     - open: rarer, but the slow_cold -9 mV modulator run still stopped at 30.16 us
+   * - R18
+     - The CFIA outputs sat at VDD through the ramp until the tester clock started.
+     - hides R7 at power-up
+     - The tester clock runs from time zero and the wrapper gives RST_N an edge at time
+       zero, so the series switches are on from the ramp.
+     - modulator (cfia_cm_reset_mv, row cfia_reset_common_mode)
+     - met at tt, 23.8 mV against 50 mV
+   * - R19
+     - CFIA loop gain 35 dB at slow_hot, gain 19.60 before mismatch.
+     - blocks gain_mc
+     - Loop gain of 55 dB or more at every corner.
+     - cfia_loop (loop_gain_db), cfia_dc
+     - open, corner work: 34.6 dB and gain 19.557 at slow_hot
+   * - R20
+     - cfia_dc read ripple and raw offset at half their value.
+     - hides R5
+     - Windows start on the chopper edges that the bench sets.
+     - cfia_dc, a planted 1 mV gate source in a copy (bench-check note)
+     - met at tt: 0.942 mV read for 1 mV
+   * - R21
+     - startup dropped a case that failed and started its worst-of from passing values.
+     - blocks the meaning of the startup row
+     - Cases are counted, a failing figure is printed unless all six finish, worst-of starts
+       from failing values.
+     - startup at every corner (bench-check note)
+     - met: six of six cases at every corner
+   * - R22
+     - int1's kick leaves a slow tail; closed-loop bandwidth 1.8 to 2.8 MHz.
+     - costs margin in mean and model_agree
+     - Bandwidth of 3 MHz or more at slow_hot.
+     - cfia_dc (gain, gain_sampled)
+     - open, corner work: gain_sampled 1.1 to 1.6% above gain
+   * - R23
+     - The CFIA benches used an ideal 10 uA bias.
+     - costs margin
+     - cfia_dc, noise and cfia_loop take IB_CFIA from the bias block.
+     - those benches (bench-check note)
+     - met
+   * - R24
+     - The .ac and .noise benches printed figures whatever their operating point.
+     - costs margin
+     - A wrong operating point prints no figure.
+     - noise, cfia_loop, ota1_loop, ota2_loop, each once with the point moved in a copy
+       (bench-check note)
+     - met: no figure in each of the four
+   * - R25
+     - Inside its band the input bridge passes an unknown, which Verilog counts as an edge.
+     - corrupts the chopper and the test counts
+     - tb/digital_cosim.sv passes only 0 and 1 to the logic.
+     - digital_tb (every pin change passes through an unknown), modulator
+       (chop_period_clocks, row chopper_period)
+     - met: 32 clocks at tt
+   * - R26
+     - At the planned waits testmode needed about 790 running clocks.
+     - blocks the test rows by time-out
+     - Waits of 32 clocks after reset and 16 before each count, about 590 clocks.
+     - digital_tb, testmode
+     - met: about 590 clocks, 128 and 159 to 161 counted where the run finished
+   * - R27
+     - In 12 instances the 1/80 ratio cannot come from a count of equal units.
+     - blocks test_step
+     - Lengths solved with the 35 Ohm head of each instance, Rb/2 of 552 Ohm.
+     - testmux (step_mv, row test_step_level) at every corner
+     - met: 4.450 to 4.545 mV
+   * - R28
+     - A reset held low from time zero is no edge in Icarus, so the switches were undefined
+       until the first clock.
+     - hides R7 at power-up
+     - The wrapper reads its pins once after time zero.
+     - digital_tb (rst_n low and test high from time zero), modulator
+     - met

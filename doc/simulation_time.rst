@@ -1,42 +1,99 @@
 Simulation time
 ===============
 
-The whole-circuit benches are long transients, so the cost of a clock period decides
-whether a clean sign-off run fits its time. The figures below come from scratch decks
-run with ngspice 45 on one core at the typical corner. Those decks are not part of the
-project, and the timed 64-clock run of the whole circuit has not been made yet.
+The whole-circuit benches (modulator and testmode) are long transients of every analog
+block at transistor level, with the digital top in Icarus through d_cosim. Loading the
+devices takes most of the time, so a run costs its device count times its Newton
+iterations, and the iterations follow the time points, which crowd at the clock edges.
+
+The circuit holds about 370 MOS (82 of them in clkgen, 28 in the test-switch and bitstream
+buffers) and 69 rppd (40 in the cfia_core divider, 12 in the testmux string). One Newton
+iteration costs about 1.8 ms of one core, and a clock takes about 1900 iterations.
+
+Timed runs
+----------
+
+Each figure is the transient analysis time that ngspice reports (`rusage`), one core,
+ngspice 45, on a machine shared with other runs. A running clock is a period of the
+6.4 MHz master clock; the modulator bench runs 333 of them (2 us of supply ramp and reset,
+64 clocks of settling, the 256-clock window), and each figure is taken over the whole run,
+not over a separate 64-clock run. Every run is `signoff sim signoff/taimag.toml modulator
+--corner CORNER` on a copy of the project with the change named, on 2026-12-22 and 23.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - clocks
-     - options
-     - CPU time
-   * - clkgen alone, 1 ns edges
-     - 17
-     - method=gear reltol=1e-4
-     - 40 s
-   * - clkgen alone, 1 ns edges
-     - 17
-     - method=trap reltol=1e-4
-     - 28 s
-   * - clkgen alone, 1 ns edges
-     - 17
-     - method=gear, default reltol
-     - 17.5 s
-   * - int1, int2, comparator and clkgen, behavioural stand-ins for both OTAs
-     - 140
-     - method=gear reltol=1e-4, 0.5 ns maximum step
-     - 20 min
+   * - circuit and options
+     - corner
+     - result
+     - CPU time, both polarities
+     - per clock
+   * - first cut: six-flop divider and delay-cell chains in clkgen, 160-unit testmux string,
+       default trtol
+     - tt
+     - stopped at 35.3 us (review of the first landing)
+     - not recorded
+     - 15 s
+   * - first cut of clkgen without its divider, digital top in RTL, 12-unit string, klu,
+       xtrtol=7, 2 ns maximum step
+     - tt
+     - stopped at 36.5 and 33.7 us
+     - about 1200 s each to the stop
+     - 5.3 s
+   * - rebuilt clkgen (RC delays, 82 MOS), klu, xtrtol=7, 2 ns
+     - tt
+     - stopped at 2.03 and 2.74 us
+     - not measured
+     -
+   * - the same with a 0.5 ns maximum step
+     - tt
+     - stopped at 9.1 and 1.8 us
+     - not measured
+     -
+   * - the same with a 0.3 ns maximum step
+     - tt, fast_cold
+     - finished at tt; stopped at 5.8 and 5.5 us at fast_cold
+     - 1203 and 1195 s at tt, 226 000 time points
+     - 3.6 s
+   * - the same with a 0.2 ns maximum step
+     - fast_cold
+     - stopped at 4.2 and 18.0 us
+     - not measured
+     -
+   * - rebuilt clkgen, klu, reltol=1e-4, trtol 1, 2 ns
+     - tt
+     - finished
+     - 1340 and 1318 s, 208 000 time points
+     - 4.0 s
+   * - rebuilt clkgen, klu, trtol 1, 2 ns
+     - tt, slow_cold, slow_hot, fast_cold
+     - finished at tt, slow_cold and slow_hot; stopped at 50.5 and 33.0 us at fast_cold
+     - 1170 and 1190 s at tt (187 000 time points), 1199 and 1206 s at slow_cold, 1095
+       and 1081 s at slow_hot
+     - 3.5 s at tt
+   * - rebuilt clkgen, klu, trtol 1, 0.5 ns
+     - fast_cold
+     - finished
+     - 1398 and 1410 s, 261 000 time points
+     - 4.2 s
+   * - rebuilt clkgen, klu, trtol 1, 1 ns (the benches as committed)
+     - fast_cold
+     - finished
+     - 1258 and 1261 s, 216 000 time points
+     - 3.8 s
 
-Device evaluation takes over 90% of the analysis time (matrix load 37 s of 40 s in the
-first run), and the PSP model is evaluated for every device at every iteration. The
-standard cells of clkgen alone (about 370 devices, of which the six dfrbp flip-flops hold
-204) cost about 1 s a clock at the default reltol, which is most of the 1.5 s a clock
-that the plan allows for the whole circuit.
+The benches keep trtol at 1, the value that ngspice sets whenever an XSPICE device is
+present, and cap the step at 1 ns. Of the points that a run keeps, about 345 a clock lie
+within 12 ns after a clock edge and about 75 in the rest of the period. The goal of 2.5 s a
+clock is not met: the best settings that finish cost 3.5 s at tt with a 2 ns step, and
+3.8 s at fast_cold with the 1 ns step that every corner needs. The attempts after the first
+cut are the rows above: the rebuilt clock generator with the divider in the RTL, then
+xtrtol=7 with shorter maximum steps, then trtol 1 with a 2 ns, 1 ns and 0.5 ns step.
+Settings that would have been faster stopped with 'timestep too small' (see the note
+Transient stops).
 
-Failure and fix: the first configuration set reltol=1e-4 for every run, which more than
-doubled the iterations of the clock generator. The configuration now sets method=gear
-alone. Whether the default reltol keeps the bitstream mean within its limit is still to be
-shown by the modulator bench.
+The testmode bench runs about 600 clocks, so it costs about twice the modulator bench: in
+the clean sign-off run of 2026-12-23 (`.ci/run` on a clean clone, 8 cores, eight runs at a
+time) its runs took 2082 to 2268 s and the modulator runs 1296 to 1404 s each. That whole
+run took 64 minutes of wall time (3847 s in the spec check), over the 30-minute aim of the
+specification and within the 120-minute limit of CI.

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
 
-// production test controller: short, then step, ones of bs counted over 256 clocks
 module ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,8 +12,8 @@ module ctrl (
   output logic [8:0] count
 );
 
-  localparam int unsigned WAIT_CLOCKS = 128;
-  localparam int unsigned SETTLE_CLOCKS = 64;
+  localparam int unsigned WAIT_CLOCKS = 32;
+  localparam int unsigned SETTLE_CLOCKS = 16;
   localparam int unsigned COUNT_CLOCKS = 256;
 
   typedef enum logic [3:0] {

@@ -1,0 +1,94 @@
+Transient stops
+===============
+
+The whole-circuit benches stopped with 'timestep too small' a fraction of a nanosecond
+after a clock edge, with the time step falling to 2.5e-21 s at one time point. This note
+keeps what was traced and the fix that the benches carry.
+
+Cause
+-----
+
+A large time step across a clock edge converges, but is rejected for its truncation error:
+its solution lies about 0.4 ns further along the edge, with the clock input, the non-overlap
+NOR outputs and the retiming clock already swung from rail to rail. ngspice retries the
+shorter step starting Newton from that rejected solution, not from the last accepted
+point. The kit's PSP103 and r3_cmc models are compiled OSDI devices without Newton voltage
+limiting, so the first retry sent every MOS node to 1e14 V or more, and two devices
+returned NaN currents. ngspice does not restore the accepted solution after a failed step,
+so every later retry starts from the blown-up values and fails at every step size.
+
+The node that ngspice names ('vdd_chip', 'bridge_p') is only the first node in its order
+that is not held by a source. The rppd 'voltage is greater than vmax' and 'singular
+matrix' warnings before a stop are consequences of the same iteration.
+
+Runs that show it
+-----------------
+
+The runs used a copy of the modulator deck at tt with every logic signal replaced by a
+fixed source, so no XSPICE device was present; it stopped at 2.03155 us, 0.3 ns into a
+falling clock edge, like the deck with the digital top. A Python driver over libngspice
+that stepped in when ngspice rejected a step showed the blow-up in the retry, and changing
+only the first retry step (to 0.1, 0.2 or 0.3 ns) carried the run past the edge to 3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the deck
+     - result
+   * - none (klu, gear, trtol 7)
+     - stop at 2.03155 us
+   * - sparse solver in place of klu
+     - stop at 2.03155 us
+   * - rshunt=1e12, itl4=200, gmin=1e-10 or delmin=3e-11
+     - stop at 2.03155 us
+   * - cshunt=1e-17
+     - stop at 1.01861 us
+   * - reset held low, so the retiming flop never clocks
+     - stop at 2.42485 us
+   * - 0.2 Ohm supply resistor shorted
+     - stop at 1.40676 us
+   * - 1 pF on the clock pin, with or without 100 pF on the supply
+     - stop at 3.83 us, or 1.64 us
+   * - method=trap
+     - stop at 1.02 us
+   * - maximum step 0.2 ns, with and without reset held low
+     - reached 10 us
+   * - maximum step 0.3 ns
+     - reached 10 us
+
+Fix
+---
+
+The stop needs a long step across an edge to be rejected, so the benches keep steps short
+where the switching is: the whole-circuit benches cap the step at 1 ns and keep trtol at 1,
+the value that ngspice sets whenever an XSPICE device is present. That makes the stop rarer
+but does not remove it: in the clean sign-off run, seven of the eight modulator runs
+finished and slow_cold at -9 mV stopped at 30.16 us, 0.5 ns into a falling clock edge. The
+runs that led to these settings, each of the modulator bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol and maximum step
+     - result
+   * - xtrtol=7, 2 ns
+     - stopped at tt within 3 us, both polarities
+   * - xtrtol=7, 0.5 ns
+     - stopped at tt at 9.1 and 1.8 us
+   * - xtrtol=7, 0.3 ns
+     - finished at tt; stopped at fast_cold at 5.8 and 5.5 us
+   * - xtrtol=7, 0.2 ns
+     - stopped at fast_cold at 4.2 and 18.0 us
+   * - trtol 1, 2 ns
+     - finished at tt, slow_cold and slow_hot; stopped at fast_cold at 50.5 and 33.0 us
+   * - trtol 1, 1 ns
+     - finished at fast_cold; in the clean sign-off run, finished at every corner and
+       polarity but slow_cold at -9 mV, which stopped at 30.16 us
+   * - trtol 1, 0.5 ns
+     - finished at fast_cold
+
+The stop is a property of the simulator and the compiled models, not of a device or node of
+the design, so no circuit was changed for it. A fix that removes it has to restart a
+rejected step from the last accepted solution, or give the compiled models Newton voltage
+limiting; both lie in the simulator and the model compilation. Until then the rows that a
+stopped run voids stay pending with this reason.

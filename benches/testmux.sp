@@ -31,5 +31,14 @@ let vcm_lo_mv = v(vcm_lo) * 1e3
 let string_ua = -i(vreference_p) * 1e6
 let step_error_pct = (step_mv / 4.5 - 1) * 100
 print step_mv step_error_pct vcm_lo_mv string_ua
+* same resistor corner at both ends of the temperature range
+option temp=-40
+op
+let step_cold_mv = (v(inp) - v(inn)) * 1e3
+print step_cold_mv
+option temp=105
+op
+let step_hot_mv = (v(inp) - v(inn)) * 1e3
+print step_hot_mv
 .endc
 .end

@@ -218,8 +218,10 @@ input bridge) was read against the whole plan. Findings continue the numbering.
      - In 12 instances the 1/80 ratio cannot come from a count of equal units.
      - blocks test_step
      - Lengths solved with the 35 Ohm head of each instance, Rb/2 of 552 Ohm.
-     - testmux (step_mv, row test_step_level) at every corner
-     - met: 4.450 to 4.545 mV
+     - testmux (step_mv, row test_step_level) at every corner; the same bench prints
+       step_cold_mv and step_hot_mv, the corner's resistors at -40 and 105 C
+     - met: 4.450 to 4.545 mV at the four corners; wcs resistors 4.489 and 4.450 mV, bcs
+       4.545 and 4.498 mV at -40 and 105 C (signoff sim at each corner, 2026-12-23)
    * - R28
      - A reset held low from time zero is no edge in Icarus, so the switches were undefined
        until the first clock.

@@ -146,8 +146,8 @@ input bridge) was read against the whole plan. Findings continue the numbering.
      - Divider in the RTL, one retiming flop, RC delays in clkgen (388 to 82 MOS), 12 rppd
        in the testmux string, klu.
      - modulator run times (note Simulation time)
-     - not met: 3.8 s a clock at fast_cold with the 1 ns step every corner needs, against
-       a goal of 2.5 s; the attempts are recorded
+     - not met: 4.1 s a clock at tt in the timed 64-clock run, with the 1 ns step every
+       corner needs, against a goal of 2.5 s; the attempts are recorded
    * - R17
      - Whole-circuit runs stopped with 'timestep too small' at clock edges.
      - blocks every whole-circuit row
@@ -155,7 +155,9 @@ input bridge) was read against the whole plan. Findings continue the numbering.
        step from a solution that the OSDI models blew up; the benches keep trtol at 1 and
        cap the step at 1 ns.
      - modulator and testmode at every corner (note Transient stops)
-     - open: rarer, but the slow_cold -9 mV modulator run still stopped at 30.16 us
+     - open: rarer, but the slow_cold -9 mV modulator run stopped at 30.16 us and the
+       slow_cold testmode run at 44.46 us; a 0.5 ns step moved the stop to slow_cold at
+       +9 mV
    * - R18
      - The CFIA outputs sat at VDD through the ramp until the tester clock started.
      - hides R7 at power-up

@@ -82,11 +82,19 @@ not over a separate 64-clock run. Every run is `signoff sim signoff/taimag.toml 
      - 1258 and 1261 s, 216 000 time points
      - 3.8 s
 
+The timed 64-clock run is the modulator bench with its stop moved to 64 clocks after reset
+(2 us + 64 periods, 76.8 running clocks, because the tester clock runs through the ramp),
+at tt with the committed settings (klu, trtol 1, 1 ns), both polarities side by side on an
+otherwise idle machine, on 2026-12-23: 311 and 319 s, 46 800 and 47 000 time points, so
+4.05 and 4.15 s a clock. The same run with a 0.5 ns step, beside eight other ngspice runs
+on eight cores, took 382 and 389 s (5.0 s a clock).
+
 The benches keep trtol at 1, the value that ngspice sets whenever an XSPICE device is
 present, and cap the step at 1 ns. Of the points that a run keeps, about 345 a clock lie
 within 12 ns after a clock edge and about 75 in the rest of the period. The goal of 2.5 s a
 clock is not met: the best settings that finish cost 3.5 s at tt with a 2 ns step, and
-3.8 s at fast_cold with the 1 ns step that every corner needs. The attempts after the first
+3.8 s at fast_cold and 4.1 s at tt (the timed 64-clock run) with the 1 ns step that every
+corner needs. The attempts after the first
 cut are the rows above: the rebuilt clock generator with the divider in the RTL, then
 xtrtol=7 with shorter maximum steps, then trtol 1 with a 2 ns, 1 ns and 0.5 ns step.
 Settings that would have been faster stopped with 'timestep too small' (see the note

@@ -56,15 +56,15 @@ only the first retry step (to 0.1, 0.2 or 0.3 ns) carried the run past the edge 
    * - maximum step 0.3 ns
      - reached 10 us
 
-Fix
----
+Settings
+--------
 
-The stop needs a long step across an edge to be rejected, so the benches keep steps short
-where the switching is: the whole-circuit benches cap the step at 1 ns and keep trtol at 1,
-the value that ngspice sets whenever an XSPICE device is present. That makes the stop rarer
-but does not remove it: in the clean sign-off run, seven of the eight modulator runs
-finished and slow_cold at -9 mV stopped at 30.16 us, 0.5 ns into a falling clock edge. The
-runs that led to these settings, each of the modulator bench:
+The whole-circuit benches cap the step at 1 ns and keep trtol at 1, the value that ngspice
+sets whenever an XSPICE device is present. That made the stop rarer than the settings
+before it but does not remove it: in the clean sign-off run, seven of the eight modulator
+runs finished and slow_cold at -9 mV stopped at 30.16 us, 0.5 ns into a falling clock edge,
+and the slow_cold testmode run stopped at 44.46 us. The runs that led to these settings,
+each of the modulator bench:
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +85,27 @@ runs that led to these settings, each of the modulator bench:
      - finished at fast_cold; in the clean sign-off run, finished at every corner and
        polarity but slow_cold at -9 mV, which stopped at 30.16 us
    * - trtol 1, 0.5 ns
-     - finished at fast_cold
+     - finished at fast_cold; in a run of the whole specification on 2026-12-23, slow_cold
+       at +9 mV stopped at 29.53 us, 0.45 ns after a falling clock edge, where the 1 ns
+       step had finished, and slow_hot at -9 mV finished (the run was stopped there)
+
+A shorter step moves the stop to another run rather than removing it, because rejected
+steps are common everywhere, not only at the clock edges. Over the first 36.8 clocks of the
+modulator bench (`rusage all`, polarity -1, 1 ns step), ngspice rejected 4969 of 21172 time
+points at slow_cold and 5128 of 21772 at tt, about 135 a clock. A grid of breakpoints
+every 0.1 ns through the 1.5 ns after each tester clock edge left 4513 rejected at
+slow_cold, and reltol=1e-4 doubled them (9054 and 9780) and the time. Every rejection
+restarts Newton from the rejected solution, and the clean sign-off run stopped twice in
+about 5000 running clocks (eight modulator runs of 333 clocks, four testmode runs of 588), so the stop is a rare outcome of a common event and no step
+setting tried makes it go away.
+
+A run that retries its transient after a stop is not a fix either: the sign-off voids any
+run whose ngspice log holds an error, and a retried run would still hold the first one.
 
 The stop is a property of the simulator and the compiled models, not of a device or node of
-the design, so no circuit was changed for it. A fix that removes it has to restart a
-rejected step from the last accepted solution, or give the compiled models Newton voltage
-limiting; both lie in the simulator and the model compilation. Until then the rows that a
+the design, so no circuit was changed for it. The log of the stopped 0.5 ns run holds six
+'singular matrix' warnings at xchip.xcfia.fbp, with no time on them; they were not traced.
+A fix that removes the stop has to restart a rejected step from the last accepted
+solution, or give the compiled models Newton voltage limiting; both lie in the simulator
+and the model compilation (the kit's PSP103 Verilog-A source calls no $limit). Until then the rows that a
 stopped run voids stay pending with this reason.

@@ -54,29 +54,35 @@ let period = 156.25e-9
 let stop = 2e-6 + (64 + 256) * period + 10e-9
 let start = stop - 256 * period
 tran 1n $&stop 0 1n
-meas tran supply_current avg i(vsupply) from=$&start to=$&stop
-meas tran supply_voltage avg v(supply) from=$&start to=$&stop
-let power_mw = -supply_current * supply_voltage * 1e3
-print power_mw
+* print no figure from a run that stopped short
+let reached = time[length(time) - 1]
+if reached lt stop - 1e-12
+  echo "transient stopped at $&reached s, before its stop time: no figure printed"
+else
+  meas tran supply_current avg i(vsupply) from=$&start to=$&stop
+  meas tran supply_voltage avg v(supply) from=$&start to=$&stop
+  let power_mw = -supply_current * supply_voltage * 1e3
+  print power_mw
 
 * chopper period from two rising edges in the window
-meas tran chop_first when v(xchip.chop)=0.6 rise=2
-meas tran chop_next when v(xchip.chop)=0.6 rise=3
-let chop_period_clocks = (chop_next - chop_first) / period
-print chop_period_clocks
+  meas tran chop_first when v(xchip.chop)=0.6 rise=2
+  meas tran chop_next when v(xchip.chop)=0.6 rise=3
+  let chop_period_clocks = (chop_next - chop_first) / period
+  print chop_period_clocks
 
 * cfia output common mode before reset is released
-let cfia_cm = (v(xchip.cfia_outp) + v(xchip.cfia_outn)) / 2 - 0.3
-meas tran cfia_cm_high max cfia_cm from=1.5e-6 to=2e-6
-meas tran cfia_cm_low min cfia_cm from=1.5e-6 to=2e-6
-let cfia_cm_reset_mv = (abs(cfia_cm_high) + abs(cfia_cm_low) + abs(abs(cfia_cm_high) - abs(cfia_cm_low))) / 2 * 1e3
-print cfia_cm_reset_mv
+  let cfia_cm = (v(xchip.cfia_outp) + v(xchip.cfia_outn)) / 2 - 0.3
+  meas tran cfia_cm_high max cfia_cm from=1.5e-6 to=2e-6
+  meas tran cfia_cm_low min cfia_cm from=1.5e-6 to=2e-6
+  let cfia_cm_reset_mv = (abs(cfia_cm_high) + abs(cfia_cm_low) + abs(abs(cfia_cm_high) - abs(cfia_cm_low))) / 2 * 1e3
+  print cfia_cm_reset_mv
+
+  set wr_singlescale
+  set wr_vecnames
+  wrdata modulator.data v(clk) v(bs) v(pol) v(xchip.ph2d)
+end
 
 * cpu time in the log
 rusage trantime traniter tranpoints
-
-set wr_singlescale
-set wr_vecnames
-wrdata modulator.data v(clk) v(bs) v(pol) v(xchip.ph2d)
 .endc
 .end

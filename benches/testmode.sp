@@ -55,42 +55,55 @@ set num_threads=1
 let period = 156.25e-9
 let stop = 2e-6 + (2 + 32 + 2 * (1 + 16 + 256) + 8) * period
 tran 1n $&stop 0 1n
-meas tran short_done when v(tdone)=0.6 rise=1
-meas tran step_done when v(tdone)=0.6 rise=2
-let short_time = short_done + 20e-9
-let step_time = step_done + 20e-9
-let count_short = 0
-let count_step = 0
-let weight = 256
-foreach bit 8 7 6 5 4 3 2 1 0
-  meas tran short_bit find v(count$bit) at=$&short_time
-  meas tran step_bit find v(count$bit) at=$&step_time
-  let count_short = count_short + weight * (short_bit gt 0.6)
-  let count_step = count_step + weight * (step_bit gt 0.6)
-  let weight = weight / 2
-end
-print count_short count_step
+* print no figure from a run that stopped short
+let reached = time[length(time) - 1]
+if reached lt stop - 1e-12
+  echo "transient stopped at $&reached s, before its stop time: no figure printed"
+else
+* read the counts only if tdone rose twice
+  let short_done = -1
+  let step_done = -1
+  meas tran short_done when v(tdone)=0.6 rise=1
+  meas tran step_done when v(tdone)=0.6 rise=2
+  if short_done gt 0 and step_done gt 0
+    let short_time = short_done + 20e-9
+    let step_time = step_done + 20e-9
+    let count_short = 0
+    let count_step = 0
+    let weight = 256
+    foreach bit 8 7 6 5 4 3 2 1 0
+      meas tran short_bit find v(count$bit) at=$&short_time
+      meas tran step_bit find v(count$bit) at=$&step_time
+      let count_short = count_short + weight * (short_bit gt 0.6)
+      let count_step = count_step + weight * (step_bit gt 0.6)
+      let weight = weight / 2
+    end
+    print count_short count_step
+  else
+    echo "tdone did not rise twice: no count printed"
+  end
 
 * settling behind the waits: cfia output over the first and last chopper period of each window
-let cfia_out = v(xchip.cfia_outp) - v(xchip.cfia_outn)
-meas tran short_on when v(short_d)=0.6 rise=1
-meas tran step_on when v(step_d)=0.6 rise=1
-let short_early = short_on + 16 * period
-let short_early_end = short_early + 32 * period
-let short_late = short_early + 224 * period
-let short_late_end = short_late + 32 * period
-let step_early = step_on + 16 * period
-let step_early_end = step_early + 32 * period
-let step_late = step_early + 224 * period
-let step_late_end = step_late + 32 * period
-meas tran short_first avg cfia_out from=$&short_early to=$&short_early_end
-meas tran short_last avg cfia_out from=$&short_late to=$&short_late_end
-meas tran step_first avg cfia_out from=$&step_early to=$&step_early_end
-meas tran step_last avg cfia_out from=$&step_late to=$&step_late_end
-let short_settle_mv = (short_first - short_last) * 1e3
-let step_settle_mv = (step_first - step_last) * 1e3
-let step_output_mv = step_last * 1e3
-print short_settle_mv step_settle_mv step_output_mv
+  let cfia_out = v(xchip.cfia_outp) - v(xchip.cfia_outn)
+  meas tran short_on when v(short_d)=0.6 rise=1
+  meas tran step_on when v(step_d)=0.6 rise=1
+  let short_early = short_on + 16 * period
+  let short_early_end = short_early + 32 * period
+  let short_late = short_early + 224 * period
+  let short_late_end = short_late + 32 * period
+  let step_early = step_on + 16 * period
+  let step_early_end = step_early + 32 * period
+  let step_late = step_early + 224 * period
+  let step_late_end = step_late + 32 * period
+  meas tran short_first avg cfia_out from=$&short_early to=$&short_early_end
+  meas tran short_last avg cfia_out from=$&short_late to=$&short_late_end
+  meas tran step_first avg cfia_out from=$&step_early to=$&step_early_end
+  meas tran step_last avg cfia_out from=$&step_late to=$&step_late_end
+  let short_settle_mv = (short_first - short_last) * 1e3
+  let step_settle_mv = (step_first - step_last) * 1e3
+  let step_output_mv = step_last * 1e3
+  print short_settle_mv step_settle_mv step_output_mv
+end
 
 * cpu time in the log
 rusage trantime traniter tranpoints

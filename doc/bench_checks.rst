@@ -101,6 +101,20 @@ point moved, using ``signoff sim signoff/taimag.toml BENCH --corner tt -j 1``.
      - vin_a = vin_b = 0.35, op_ok = 0, no margins
      - ota2_pm and ota2_cm_pm not measured
 
+Stopped whole-circuit runs
+--------------------------
+
+A modulator or testmode run that stops with 'timestep too small' (see the note Transient
+stops) used to go on measuring over the part that it had run: the stopped slow_cold runs
+printed power and chopper period from a shortened window, and testmode printed counts of
+0 because its count started at 0 and the failed reads added nothing. Both benches now
+compare the last time point with the stop time and print no figure from a run that ended
+early, and testmode reads the counts only when TDONE rose twice. Checked on 2026-12-23 in
+copies at tt, with `signoff sim`: with the stop time moved past the end of a 2.5 us run,
+each bench printed 'transient stopped ... no figure printed' and nothing else; testmode
+run to 2.5 us, before TDONE rises, printed 'tdone did not rise twice' and no count. Each
+run then gave no value, which fails its rows.
+
 Noise on the sparse solver
 --------------------------
 

@@ -46,8 +46,8 @@ step. The step tracks the reference, because the testmux string divides VREFP - 
 Waits
 -----
 
-The waits are the shortest that the runs support, because every clock of testmode costs
-3.5 s of one core at tt.
+The waits are the shortest that the runs support, because every clock of testmode costs about
+4 s of one core at tt (the timed 64-clock run in the note Simulation time).
 
 .. list-table::
    :header-rows: 1

@@ -100,8 +100,10 @@ xtrtol=7 with shorter maximum steps, then trtol 1 with a 2 ns, 1 ns and 0.5 ns s
 Settings that would have been faster stopped with 'timestep too small' (see the note
 Transient stops).
 
-The testmode bench runs about 600 clocks, so it costs about twice the modulator bench: in
-the clean sign-off run of 2026-12-23 (`.ci/run` on a clean clone, 8 cores, eight runs at a
-time) its runs took 2082 to 2268 s and the modulator runs 1296 to 1404 s each. That whole
-run took 64 minutes of wall time (3847 s in the spec check), over the 30-minute aim of the
+The testmode bench runs about 600 clocks, so it costs about twice the modulator bench. In
+the clean sign-off run of 2026-12-23 on the committed benches (`.ci/run` on a clean clone,
+8 cores, eight runs at a time), the finished testmode runs took 2384 to 2619 s and the
+finished modulator runs 1161 to 1284 s each. The whole run took 68 minutes of wall time
+(4094 s in the spec check); an earlier clean run the same day, before the benches stopped
+printing figures from stopped runs, took 64 minutes. Both are over the 30-minute aim of the
 specification and within the 120-minute limit of CI.

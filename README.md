@@ -50,7 +50,7 @@ The project's own rows, which guard findings of the design review:
 | cfia_reset_common_mode (mV) | 50 | 23.8 | 26.1 / stopped | 12.8 | 28.9 | modulator |
 
 A whole-circuit clock costs about 4.1 s of one core at tt (the timed 64-clock run in the
-note Simulation time), and the clean run took 64 minutes of wall time on 8 cores. The
+note Simulation time), and the clean run took 68 minutes of wall time on 8 cores. The
 model, the logic's sign-off benches and flow, the drawn core and the planted faults are not
 built.
 

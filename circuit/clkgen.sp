@@ -15,7 +15,7 @@ xph2b PH2B on2 VDD VSS sg13g2_inv_4 ; 65 fF of switch gates and wire, and the rc
 xph2 PH2 PH2B VDD VSS sg13g2_inv_4 ; 57 fF of switch gates and wire
 
 * delay rc
-* the rc and the gates after it set the gap: 2.25 ns at fast_cold, the corner of least rc
+* the rc and the gates after it set the gap: 2.22 ns at fast_cold, the corner of least rc
 xr1 PH1B slow1 VSS rppd w=0.5u l=55u ; 29 kohm, narrowest rppd for the least area
 xc1 slow1 VSS cap_cmim w=8u l=8u ; 97 fF, tau 2.8 ns with the resistor
 xr2 PH2B slow2 VSS rppd w=0.5u l=55u

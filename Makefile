@@ -1,10 +1,11 @@
 PYTHON ?= python3
 VENV := build/venv
-TOOLS := ngspice iverilog vvp signoff patch
+TOOLS := ngspice iverilog vvp signoff patch klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools sim test pytest signoff logic clean
+.PHONY: all setup tools sim test pytest signoff logic layout clean
 
 all: test
 
@@ -38,7 +39,16 @@ logic: setup
 	iverilog -g2012 -s digital_tb -o build/digital_tb.vvp tb/digital_tb.sv tb/digital_cosim.sv $(RTL)
 	vvp -n build/digital_tb.vvp
 
-signoff: setup
+build/layout/cfia_core.gds: layout/cfia_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cfia_core.py
+
+layout: build/layout/cfia_core.gds
+
+doc/cfia_core.png: build/layout/cfia_core.gds layout/plot.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
+
+signoff: setup layout
+	signoff run signoff/cfia_core.toml
 	signoff run signoff/taimag.toml
 
 test: pytest signoff

@@ -26,6 +26,7 @@ def square(name, x, y, size):
 
 
 def stack(x, y, low, high):
+    # 0.4 um pads keep a lone landing above the 0.144 um2 minimum metal area
     first, last = METALS.index(low), METALS.index(high)
     for i in range(first, last + 1):
         square(METALS[i], x, y, 0.4)
@@ -33,11 +34,11 @@ def stack(x, y, low, high):
         square("via%d" % (i + 1), x, y, 0.19)
 
 
-def hwire(name, y, x1, x2, width=0.4):
+def horizontal(name, y, x1, x2, width=0.4):
     box(name, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
 
 
-def vwire(name, x, y1, y2, width=0.3):
+def vertical(name, x, y1, y2, width=0.3):
     box(name, x - width / 2, y1, x + width / 2, y2)
 
 
@@ -46,7 +47,6 @@ def label(name, text, x, y):
 
 
 def contacts(x1, y1, x2, y2):
-    # fill a rectangle with a row or column of contacts at the minimum pitch
     size, pitch, margin = 0.16, 0.34, 0.07
     columns = max(1, int((x2 - x1 - 2 * margin + 0.18) / pitch))
     rows = max(1, int((y2 - y1 - 2 * margin + 0.18) / pitch))
@@ -57,17 +57,16 @@ def contacts(x1, y1, x2, y2):
             square("cont", x0 + i * pitch, y0 + j * pitch, size)
 
 
-def tap(x1, y1, x2, y2, ptype):
+def tap(x1, y1, x2, y2, p_plus):
     box("activ", x1, y1, x2, y2)
     box("m1", x1, y1, x2, y2)
     contacts(x1, y1, x2, y2)
-    if ptype:
+    if p_plus:
         box("psd", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
 
 
 def mos(kind, x, y, w, l, ng, mirror=1, gates=("left", "right"), bus=True):
-    # draw one pcell with sources up, drains down and the gate bar below;
-    # return the net points in top coordinates
+    # sources up, drains down, gate bar below
     pcell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": "%d" % ng})
     trans = db.DTrans(db.DTrans.M90 if mirror < 0 else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(pcell.cell_index(), trans))
@@ -93,18 +92,16 @@ def mos(kind, x, y, w, l, ng, mirror=1, gates=("left", "right"), bus=True):
     pads = {"left": -0.44, "right": width + 0.44}
     gate = {}
     for side in gates:
-        gx = at(pads[side])
-        square("cont", gx, y - 0.40, 0.16)
-        square("m1", gx, y - 0.40, 0.36)
-        gate[side] = (gx, y - 0.40)
+        pad_x = at(pads[side])
+        square("cont", pad_x, y - 0.40, 0.16)
+        square("m1", pad_x, y - 0.40, 0.36)
+        gate[side] = (pad_x, y - 0.40)
     return {
         "width": width,
         "source": (at((sources[0] + sources[-1]) / 2), y + finger + 0.6),
         "drain": (at((drains[0] + drains[-1]) / 2), y - 1.3),
-        "sources": [at(u) for u in sources],
         "drains": [at(u) for u in drains],
         "gate": gate,
-        "top": y + finger,
     }
 
 
@@ -118,7 +115,7 @@ LINE_X = {"in_p": 0.4, "in_n": 1.2, "gate_p": 2.0, "gate_n": 2.8,
 
 
 def chopper(x0, y0, mirror, reach):
-    # reach: for each line, the y where it must end outside the chopper
+    # reach: the y where a line leaves the chopper for the wiring around it
     def at(u):
         return x0 + mirror * u
 
@@ -134,16 +131,16 @@ def chopper(x0, y0, mirror, reach):
         spans[drain_net].append(y - 1.3)
         spans[source_net].append(y + 4.6)
         for device, net, suffix in ((n, gate_n, "_n"), (p, gate_p, "_p")):
-            (gx, gy), = device["gate"].values()
+            (gate_x, gate_y), = device["gate"].values()
             line = at(LINE_X[net + suffix])
-            stack(gx, gy, "m1", "m2")
-            hwire("m2", gy, min(gx, line), max(gx, line))
-            stack(line, gy, "m2", "m3")
-            spans[net + suffix].append(gy)
+            stack(gate_x, gate_y, "m1", "m2")
+            horizontal("m2", gate_y, min(gate_x, line), max(gate_x, line))
+            stack(line, gate_y, "m2", "m3")
+            spans[net + suffix].append(gate_y)
 
     for name, ys in spans.items():
         ys = ys + [reach[name]] if name in reach else ys
-        vwire("m3", at(LINE_X[name]), min(ys) - 0.2, max(ys) + 0.2)
+        vertical("m3", at(LINE_X[name]), min(ys) - 0.2, max(ys) + 0.2)
         if name in reach:
             stack(at(LINE_X[name]), reach[name], "m3", "m4")
 
@@ -182,6 +179,7 @@ for i, name in enumerate(TAIL_ORDER):
     tails.append((name, device))
 tail_x1 = tail_x0 + 11 * TAIL_PITCH + 5.06
 box("poly", tail_x0 - 0.62, TAIL_Y - 0.62, tail_x1 + 0.62, TAIL_Y - 0.18)
+# cover the row with one pSD, because the pcells' own leave 0.24 um gaps (pSD.b)
 box("psd", tail_x0 - 0.18, TAIL_Y - 0.3, tail_x1 + 0.18, TAIL_Y + 8.3)
 tap(tail_x0, TAIL_Y + 8.9, tail_x1, TAIL_Y + 9.3, False)
 box("m1", tail_x0, TAIL_Y + 8.4, tail_x1, TAIL_Y + 9.3)
@@ -189,66 +187,66 @@ box("nwell", tail_x0 - 0.31, TAIL_Y - 0.31, tail_x1 + 0.31, TAIL_Y + 9.61)
 vbt = tails[0][1]["gate"]["left"]
 label("m1", "VBT", *vbt)
 
-# tail sources: input tail on SI, feedback tail on SF
+# tail drains: input tail on SI, feedback tail on SF
 SI_Y, SF_Y = 34.5, 35.5
 bus_x = {"SI": [], "SF": []}
 for name, device in tails:
     net, bus_y = ("SI", SI_Y) if name.startswith("ti") else ("SF", SF_Y)
-    dx, dy = device["drain"]
-    stack(dx, dy, "m1", "m3")
-    vwire("m3", dx, bus_y, dy)
-    stack(dx, bus_y, "m3", "m4")
-    bus_x[net].append(dx)
+    drain_x, drain_y = device["drain"]
+    stack(drain_x, drain_y, "m1", "m3")
+    vertical("m3", drain_x, bus_y, drain_y)
+    stack(drain_x, bus_y, "m3", "m4")
+    bus_x[net].append(drain_x)
 
 # pair sources
 for name, offset in (("mi1", 10.0), ("mf1", 10.0), ("mf2", 16.5), ("mi2", 16.5)):
     device = pairs[name]
     net, bus_y = ("SI", SI_Y) if name.startswith("mi") else ("SF", SF_Y)
-    sx = COLUMNS[0 if name in ("mi1", "mf2") else 1] + offset
-    sy = device["source"][1]
-    stack(sx, sy, "m1", "m3")
-    vwire("m3", sx, sy, bus_y)
-    stack(sx, bus_y, "m3", "m4")
-    bus_x[net].append(sx)
+    source_x = COLUMNS[0 if name in ("mi1", "mf2") else 1] + offset
+    source_y = device["source"][1]
+    stack(source_x, source_y, "m1", "m3")
+    vertical("m3", source_x, source_y, bus_y)
+    stack(source_x, bus_y, "m3", "m4")
+    bus_x[net].append(source_x)
 for net, bus_y in (("SI", SI_Y), ("SF", SF_Y)):
-    hwire("m4", bus_y, min(bus_x[net]), max(bus_x[net]))
+    horizontal("m4", bus_y, min(bus_x[net]), max(bus_x[net]))
 
 # pair drains, crossed so that mi1 and mf2 drive XP
 for net, upper, lower in (("XP", "mf2", "mi1"), ("XN", "mi2", "mf1")):
-    dx = pairs[lower]["drains"][1]
+    drain_x = pairs[lower]["drains"][1]
     y1, y2 = pairs[lower]["drain"][1], pairs[upper]["drain"][1]
-    stack(dx, y1, "m1", "m3")
-    stack(dx, y2, "m1", "m3")
-    vwire("m3", dx, y1, y2)
-    label("m3", net, dx, y1)
+    stack(drain_x, y1, "m1", "m3")
+    stack(drain_x, y2, "m1", "m3")
+    vertical("m3", drain_x, y1, y2)
+    label("m3", net, drain_x, y1)
 
 # choppers on both sides of the array, the feedback one mirrored
-GATE_LOW_Y, GATE_MID_Y, GATE_MID2_Y = -3.0, 16.0, 15.2
+LOWER_GATE_Y, UPPER_INPUT_GATE_Y, UPPER_FEEDBACK_GATE_Y = -3.0, 16.0, 15.2
 CK_Y, CKB_Y, FBP_Y, FBN_Y = 49.0, 50.0, -6.0, -5.0
 CHOPPER_X = 16.0
 CHOPPER_Y = -1.0
 ch_in = chopper(-CHOPPER_X, CHOPPER_Y, 1, {
-    "gate_p": GATE_LOW_Y, "gate_n": GATE_MID_Y, "ck_n": CK_Y, "ck_p": CK_Y, "ckb_n": CKB_Y, "ckb_p": CKB_Y})
+    "gate_p": LOWER_GATE_Y, "gate_n": UPPER_INPUT_GATE_Y, "ck_n": CK_Y, "ck_p": CK_Y, "ckb_n": CKB_Y, "ckb_p": CKB_Y})
 ch_fb = chopper(array_width + CHOPPER_X, CHOPPER_Y, -1, {
-    "gate_p": GATE_LOW_Y, "gate_n": GATE_MID2_Y, "in_p": FBP_Y, "in_n": FBN_Y,
+    "gate_p": LOWER_GATE_Y, "gate_n": UPPER_FEEDBACK_GATE_Y, "in_p": FBP_Y, "in_n": FBN_Y,
     "ck_n": CK_Y, "ck_p": CK_Y, "ckb_n": CKB_Y, "ckb_p": CKB_Y})
 label("m3", "INP", ch_in["in_p"], CHOPPER_Y - 1.3)
 label("m3", "INN", ch_in["in_n"], CHOPPER_Y + TG_PITCH - 1.3)
-hwire("m4", CK_Y, ch_in["ck_n"], ch_fb["ck_n"])
-hwire("m4", CKB_Y, ch_in["ckb_n"], ch_fb["ckb_n"])
+horizontal("m4", CK_Y, ch_in["ck_n"], ch_fb["ck_n"])
+horizontal("m4", CKB_Y, ch_in["ckb_n"], ch_fb["ckb_n"])
 label("m4", "CK", array_width / 2, CK_Y)
 label("m4", "CKB", array_width / 2, CKB_Y)
 
 # pair gates
-for name, side, chop, line, wire_y in (("mi1", "left", ch_in, "gate_p", GATE_LOW_Y),
-                                      ("mi2", "left", ch_in, "gate_n", GATE_MID_Y),
-                                      ("mf1", "right", ch_fb, "gate_p", GATE_LOW_Y),
-                                      ("mf2", "right", ch_fb, "gate_n", GATE_MID2_Y)):
-    gx, gy = pairs[name]["gate"][side]
-    stack(gx, gy, "m1", "m3")
-    vwire("m3", gx, wire_y, gy)
-    stack(gx, wire_y, "m3", "m4")
-    hwire("m4", wire_y, min(gx, chop[line]), max(gx, chop[line]))
+for name, side, chop, line, wire_y in (("mi1", "left", ch_in, "gate_p", LOWER_GATE_Y),
+                                      ("mi2", "left", ch_in, "gate_n", UPPER_INPUT_GATE_Y),
+                                      ("mf1", "right", ch_fb, "gate_p", LOWER_GATE_Y),
+                                      ("mf2", "right", ch_fb, "gate_n", UPPER_FEEDBACK_GATE_Y)):
+    gate_x, gate_y = pairs[name]["gate"][side]
+    stack(gate_x, gate_y, "m1", "m3")
+    vertical("m3", gate_x, wire_y, gate_y)
+    stack(gate_x, wire_y, "m3", "m4")
+    horizontal("m4", wire_y, min(gate_x, chop[line]), max(gate_x, chop[line]))
 
 # supplies: chopper well taps join the tail row, substrate taps go down to the resistor row
 for chop, x_end in ((ch_in, tail_x0), (ch_fb, tail_x1)):
@@ -261,7 +259,7 @@ UNIT_W, UNIT_L, UNIT_PITCH = 2.0, 9.4, 3.0
 RES_Y = -19.0
 DUMMIES = 2
 units = 40 + 2 * DUMMIES
-res_x0 = array_width / 2 - (units * UNIT_PITCH - 1.0) / 2
+resistor_x0 = array_width / 2 - (units * UNIT_PITCH - 1.0) / 2
 order = []
 for p in range(40):
     if p in (19, 20):
@@ -275,60 +273,51 @@ rppd = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % UNIT_W, "l": "%gu" %
 PAD_LOW, PAD_HIGH = RES_Y - 0.28, RES_Y + UNIT_L + 0.28
 centres = []
 for j, kind in enumerate(order):
-    x = res_x0 + j * UNIT_PITCH
+    x = resistor_x0 + j * UNIT_PITCH
     top.insert(db.DCellInstArray(rppd.cell_index(), db.DTrans(db.DVector(x, RES_Y))))
     centres.append(x + UNIT_W / 2)
 TAP_Y = RES_Y - 3.8
-tap(res_x0 - 1.0, TAP_Y - 0.2, res_x0 + units * UNIT_PITCH, TAP_Y + 0.2, True)
-label("m1", "VSS", res_x0, TAP_Y)
+tap(resistor_x0 - 1.0, TAP_Y - 0.2, resistor_x0 + units * UNIT_PITCH, TAP_Y + 0.2, True)
+label("m1", "VSS", resistor_x0, TAP_Y)
 
 # dummies: both ends on VSS
 for j, kind in enumerate(order):
     if kind == "d":
-        vwire("m1", centres[j], TAP_Y, PAD_HIGH + 0.15, width=0.4)
+        vertical("m1", centres[j], TAP_Y, PAD_HIGH + 0.15, width=0.4)
 
 # series links, P on the inner M2 track and N on the outer one
-TRACK = {("p", 1): 1.1, ("n", 1): 2.1, ("p", -1): 1.1, ("n", -1): 2.1}
+TRACK = {"p": 1.22, "n": 2.22}
+members = {kind: [j for j, k in enumerate(order) if k == kind] for kind in "pnc"}
 for kind in "pn":
-    members = [j for j, k in enumerate(order) if k == kind]
-    for k in range(len(members) - 1):
+    chain = members[kind]
+    for k in range(len(chain) - 1):
         side = 1 if k % 2 == 0 else -1
         pad = PAD_HIGH if side > 0 else PAD_LOW
-        track = pad + side * (TRACK[(kind, side)] + 0.12)
-        for j in (members[k], members[k + 1]):
-            vwire("m1", centres[j], pad, track + side * 0.2, width=0.4)
+        track = pad + side * TRACK[kind]
+        for j in chain[k:k + 2]:
+            vertical("m1", centres[j], pad, track + side * 0.2, width=0.4)
             square("via1", centres[j], track, 0.19)
-        hwire("m2", track, centres[members[k]], centres[members[k + 1]])
-    first, last = members[0], members[-1]
-    if kind == "p":
-        label("m1", "OUTP", centres[first], PAD_LOW)
-        ends = {"FBP": last}
-    else:
-        label("m1", "OUTN", centres[first], PAD_LOW)
-        ends = {"FBN": last}
-    for net, j in ends.items():
-        stack(centres[j], PAD_HIGH, "m1", "m3")
-        bus_y = FBP_Y if net == "FBP" else FBN_Y
-        vwire("m3", centres[j], PAD_HIGH, bus_y)
-        stack(centres[j], bus_y, "m3", "m4")
+        horizontal("m2", track, centres[chain[k]], centres[chain[k + 1]])
+label("m1", "OUTP", centres[members["p"][0]], PAD_LOW)
+label("m1", "OUTN", centres[members["n"][0]], PAD_LOW)
 
-centre = [j for j, k in enumerate(order) if k == "c"]
-box("m1", centres[centre[0]] - 0.98, PAD_LOW - 0.15, centres[centre[1]] + 0.98, PAD_LOW + 0.15)
-label("m1", "CMS", (centres[centre[0]] + centres[centre[1]]) / 2, PAD_LOW)
-for net, j, bus_y in (("FBP", centre[0], FBP_Y), ("FBN", centre[1], FBN_Y)):
-    stack(centres[j], PAD_HIGH, "m1", "m3")
-    vwire("m3", centres[j], PAD_HIGH, bus_y)
-    stack(centres[j], bus_y, "m3", "m4")
-hwire("m4", FBP_Y, centres[centre[0]], centres[[j for j, k in enumerate(order) if k == "p"][-1]])
-hwire("m4", FBN_Y, centres[centre[1]], centres[[j for j, k in enumerate(order) if k == "n"][-1]])
-label("m4", "FBP", centres[centre[0]], FBP_Y)
-label("m4", "FBN", centres[centre[1]], FBN_Y)
+# centre pair and feedback taps
+first, second = members["c"]
+box("m1", centres[first] - 0.98, PAD_LOW - 0.15, centres[second] + 0.98, PAD_LOW + 0.15)
+label("m1", "CMS", (centres[first] + centres[second]) / 2, PAD_LOW)
+for net, ends, bus_y in (("FBP", (first, members["p"][-1]), FBP_Y), ("FBN", (second, members["n"][-1]), FBN_Y)):
+    for j in ends:
+        stack(centres[j], PAD_HIGH, "m1", "m3")
+        vertical("m3", centres[j], PAD_HIGH, bus_y)
+        stack(centres[j], bus_y, "m3", "m4")
+    horizontal("m4", bus_y, centres[ends[0]], centres[ends[1]])
+    label("m4", net, centres[ends[0]], bus_y)
 
 # chopper substrate taps reach the resistor tap row on M3
 for chop in (ch_in, ch_fb):
     x, y = chop["ptap"], chop["bottom"] + 0.2
     stack(x, y, "m1", "m3")
-    vwire("m3", x, TAP_Y, y)
+    vertical("m3", x, TAP_Y, y)
     stack(x, TAP_Y, "m1", "m3")
 
 output = os.environ.get("CFIA_CORE_GDS", "build/layout/cfia_core.gds")

@@ -21,9 +21,9 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
 
 ## Results
 
-The figures are from the schematic (no block is drawn yet), from one clean sign-off run:
-`.ci/run` on a clean clone, which ends in `signoff run signoff/taimag.toml`, on
-2026-12-23. Rows not met, and every part still to be built, are listed in signoff/pending
+The figures are from the schematic (the drawn CFIA core is not yet simulated here), from
+one clean sign-off run: `.ci/run` on a clean clone, which ends in
+`signoff run signoff/taimag.toml`, on 2026-12-23. Rows not met, and every part still to be built, are listed in signoff/pending
 with their reasons. 'stopped' marks a run that ended with 'timestep too small' before its
 stop time (see the note Transient stops); the rows that it feeds are pending.
 
@@ -51,21 +51,23 @@ The project's own rows, which guard findings of the design review:
 
 A whole-circuit clock costs about 4.1 s of one core at tt (the timed 64-clock run in the
 note Simulation time), and the clean run took 68 minutes of wall time on 8 cores. The
-model, the logic's sign-off benches and flow, the drawn core and the planted faults are not
-built.
+model, the logic's sign-off benches and flow and the planted faults in circuits and logic are
+not built. The drawn CFIA core passes DRC and LVS in its own configuration, but the rows
+above do not yet simulate its extracted netlist.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner, at +9 and -9 mV, printing both bitstream means |
-| `make test` | pytest on the measurement code, then `signoff run signoff/taimag.toml` |
+| `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script (see the note Drawn CFIA core) |
+| `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
 | `make logic` | the digital top's self-checking Icarus testbench (divider and controller) |
 
 Each target sets up what it needs: a Python virtual environment in build/ with the
 packages in python/requirements.txt, the digital top compiled for ngspice's d_cosim
 (build/digital.vvp, through the simulation-only wrapper in tb/), and a
-check that ngspice, Icarus Verilog, patch and signoff are on PATH.
+check that ngspice, Icarus Verilog, KLayout, patch and signoff are on PATH.
 
 The project needs `signoff`, the sign-off command installed on the design machines, which
 runs every bench at the specification's corners and holds each figure to its limit. Only a
@@ -78,8 +80,9 @@ item is listed in signoff/pending with its reason.
 |---|---|
 | circuit/ | one block a file; leaves are sign-off cells, cfia, modulator and taimag are parents |
 | benches/ | ngspice decks, one a bench |
+| layout/ | the klayout.db script that draws cfia_core, and its plot |
 | rtl/, tb/ | the digital top (chopper divider and test controller), its d_cosim wrapper and its testbench |
 | python/taimag/ | the triangular-weighted bitstream mean |
 | signoff/ | configuration, the copy of the locked limits, pending items |
-| tests/ | pytest cases |
+| tests/ | pytest cases, planted faults in tests/faults/ |
 | doc/ | design review, design notes, run times |

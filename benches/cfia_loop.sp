@@ -10,8 +10,12 @@ vsupply vdd_chip 0 {vdd}
 vground vss_chip 0 0
 vin_p source_p 0 {vexc / 2}
 vin_n source_n 0 {vexc / 2}
-rin_p source_p inp 2.5k
-rin_n source_n inn 2.5k
+rin_p source_p held_p 2.5k
+rin_n source_n held_n 2.5k
+
+* bench-only input offset, sets the output level for each loop reading
+vhold_p inp held_p dc 0
+vhold_n held_n inn dc 0
 vcm_source vcm_lo 0 0.3
 vsum sum 0 0.3
 
@@ -81,88 +85,95 @@ foreach phase 1 2
     alter vph2b dc = 0
   end
 
-  * operating point asserted first, no figure unless it holds in both phases
-  op
-  let out_cm = (v(amp_p) + v(amp_n)) / 2
-  let out_diff = v(amp_p) - v(amp_n)
-  let cm_error_mv = (out_cm - 0.3) * 1e3
-  let offset_mv = out_diff * 1e3
-  let x_level = v(xp)
-  let current_ua = -i(vsupply) * 1e6
-  let core_ua = @n.xbias.xmn2.nsg13_lv_nmos[ids] * 1e6
-  let op_ok = abs(cm_error_mv) lt 50 and abs(offset_mv) lt 50 and current_ua gt 150 and current_ua lt 500 and core_ua gt 5
-  echo "phase = $phase"
-  print cm_error_mv offset_mv x_level current_ua core_ua op_ok
-  if op_ok
-    let count = $op_good + 1
-    set op_good = "$&count"
+* output held at 0 and at +-0.3 V differential
+  foreach level 0 0.3 -0.3
+    let hold = $level / 40
+    alter vhold_p dc = $&hold
+    alter vhold_n dc = $&hold
 
-    * 180: differential loop, 0: common-mode loop
-    foreach sign 180 0
-      * voltage injection
-      alter @vinj_p[acmag] = 1
-      alter @vinj_n[acmag] = 1
-      alter @vinj_n[acphase] = $sign
-      alter @iinj_p[acmag] = 0
-      alter @iinj_n[acmag] = 0
-      ac dec 20 1k 1g
-      let tv = -v(amp_p) / v(core_p)
-      set voltage_plot = $curplot
-      * current injection
-      alter @vinj_p[acmag] = 0
-      alter @vinj_n[acmag] = 0
-      alter @iinj_p[acmag] = 1
-      alter @iinj_n[acmag] = 1
-      alter @iinj_n[acphase] = $sign
-      ac dec 20 1k 1g
-      let iy = -i(vinj_p)
-      let ti = iy / (1 - iy)
-      let tv = {$voltage_plot}.tv
-      let tl = (tv * ti - 1) / (tv + ti + 2)
-      let tmag = db(tl)
-      let tph = 180 / pi * cph(tl)
-      let ugf_hz = -1
-      meas ac ugf_hz when tmag=0 fall=1
-      let gain_1k_db = tmag[0]
-      if ugf_hz gt 0
-        meas ac ph_ugf find tph at=$&ugf_hz
-        let pm = 180 + ph_ugf
-        * fold the unwrapped phase into -180..180 deg around the crossing
-        while pm gt 180
-          let pm = pm - 360
-        end
-        while pm lt -180
-          let pm = pm + 360
-        end
-        let count = $crossings + 1
-        set crossings = "$&count"
-        echo "loop $sign, phase $phase: crossing $&ugf_hz Hz, margin $&pm deg, $&gain_1k_db dB at 1 kHz"
-        if $sign = 180
-          let worst = $pm_min
-          if pm lt worst
-            set pm_min = "$&pm"
+* operating point asserted first, no figure unless it holds everywhere
+    op
+    let out_cm = (v(amp_p) + v(amp_n)) / 2
+    let out_diff = v(amp_p) - v(amp_n)
+    let cm_error_mv = (out_cm - 0.3) * 1e3
+    let level_error_mv = (out_diff - $level) * 1e3
+    let x_level = v(xp)
+    let current_ua = -i(vsupply) * 1e6
+    let core_ua = @n.xbias.xmn2.nsg13_lv_nmos[ids] * 1e6
+    let op_ok = abs(cm_error_mv) lt 50 and abs(level_error_mv) lt 50 and current_ua gt 150 and current_ua lt 550 and core_ua gt 5
+    echo "phase = $phase, output = $level V"
+    print cm_error_mv level_error_mv x_level current_ua core_ua op_ok
+    if op_ok
+      let count = $op_good + 1
+      set op_good = "$&count"
+
+* 180: differential loop, 0: common-mode loop
+      foreach sign 180 0
+* voltage injection
+        alter @vinj_p[acmag] = 1
+        alter @vinj_n[acmag] = 1
+        alter @vinj_n[acphase] = $sign
+        alter @iinj_p[acmag] = 0
+        alter @iinj_n[acmag] = 0
+        ac dec 20 1k 1g
+        let tv = -v(amp_p) / v(core_p)
+        set voltage_plot = $curplot
+* current injection
+        alter @vinj_p[acmag] = 0
+        alter @vinj_n[acmag] = 0
+        alter @iinj_p[acmag] = 1
+        alter @iinj_n[acmag] = 1
+        alter @iinj_n[acphase] = $sign
+        ac dec 20 1k 1g
+        let iy = -i(vinj_p)
+        let ti = iy / (1 - iy)
+        let tv = {$voltage_plot}.tv
+        let tl = (tv * ti - 1) / (tv + ti + 2)
+        let tmag = db(tl)
+        let tph = 180 / pi * cph(tl)
+        let ugf_hz = -1
+        meas ac ugf_hz when tmag=0 fall=1
+        let gain_1k_db = tmag[0]
+        if ugf_hz gt 0
+          meas ac ph_ugf find tph at=$&ugf_hz
+          let pm = 180 + ph_ugf
+* fold the unwrapped phase into -180..180 deg around the crossing
+          while pm gt 180
+            let pm = pm - 360
           end
-          let worst = $gain_min
-          if gain_1k_db lt worst
-            set gain_min = "$&gain_1k_db"
+          while pm lt -180
+            let pm = pm + 360
+          end
+          let count = $crossings + 1
+          set crossings = "$&count"
+          echo "loop $sign, phase $phase, output $level V: crossing $&ugf_hz Hz, margin $&pm deg, $&gain_1k_db dB at 1 kHz"
+          if $sign = 180
+            let worst = $pm_min
+            if pm lt worst
+              set pm_min = "$&pm"
+            end
+            let worst = $gain_min
+            if gain_1k_db lt worst
+              set gain_min = "$&gain_1k_db"
+            end
+          else
+            let worst = $cm_pm_min
+            if pm lt worst
+              set cm_pm_min = "$&pm"
+            end
           end
         else
-          let worst = $cm_pm_min
-          if pm lt worst
-            set cm_pm_min = "$&pm"
-          end
+          echo "loop $sign, phase $phase, output $level V: no unity-gain crossing"
         end
-      else
-        echo "loop $sign, phase $phase: no unity-gain crossing"
+        alter @iinj_p[acmag] = 0
+        alter @iinj_n[acmag] = 0
       end
-      alter @iinj_p[acmag] = 0
-      alter @iinj_n[acmag] = 0
     end
   end
 end
 
-if $op_good = 2
-  if $crossings = 4
+if $op_good = 6
+  if $crossings = 12
     echo "pm_deg = $pm_min"
     echo "cm_pm_deg = $cm_pm_min"
     echo "loop_gain_db = $gain_min"

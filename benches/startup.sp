@@ -69,9 +69,9 @@ foreach ramp 1e-6 1e-3
     let t_core = $ramp + 20e-6
     let t_end = $ramp + 40e-6
     let t_stop = t_end + 0.5e-6
-    * step at most ramp/5000, because the cfia's common-mode transition near 0.48 V
-    * stopped the 1 ms ramp at fast_cold with ramp/500
-    let t_max = $ramp / 5000
+    * step at most ramp/10000: the cfia leaves its outputs-high state near 0.66 V on the
+    * 1 ms ramp in a fast snap, where ramp/500 stopped at fast_cold and ramp/5000 at slow_cold
+    let t_max = $ramp / 10000
     if t_max < 20e-9
       let t_max = 20e-9
     end

@@ -5,20 +5,17 @@ xmb1 IB_CFIA IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2
 xmb2 VBT IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 xmb3 VBT VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit of 10 uA
 
-* nmos cascode bias, folding nodes at 10 uA x 24 kohm
-xmb4 VBNC VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmb5 VBNC VBNC NCR VSS sg13_lv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; cascode density at 10 uA
-xrb1 NCR VSS VSS rppd w=1u l=93u ; 24 kohm
-
 * pmos cascode bias, load drains 10 uA x 25 kohm below VDD
 xmb6 VBPC IB_CFIA VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 xmb7 VBPC VBPC PCR VDD sg13_lv_pmos w=20u l=2u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; cascode density at 10 uA
 xrb2 VDD PCR VSS rppd w=1u l=96u ; 25 kohm
 
-* sink reference, replica cascode puts its drain at the folding node level
+* sink reference, boosted replica cascode puts its drain at the folding node level
 xmb8 VBS VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit, sinks track the tails
 xmb9 XR VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
-xmb10 VBS VBNC XR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; half the folding cascode at half its current
+xmb10 VBS VGR XR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; half the folding cascode at half its current
+xmgr VGR XR SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; same as the cascode boosters
+xmlgr VGR VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * fixed sinks, kept below the input pair and load current so outputs at VDD recover
 xmsp1 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
@@ -50,9 +47,16 @@ xmop3 XP CK CSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.
 xmon4 XN CKB CSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
 xmop4 XN CK CSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
 
-* folding cascodes
-xmnc1 O1P VBNC CSP VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; 120 um2 for offset, low vdsat
-xmnc2 O1N VBNC CSN VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; 120 um2 for offset, low vdsat
+* folding cascodes, gain boosted
+xmnc1 O1P VGP CSP VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; low vdsat, works near triode once boosted
+xmnc2 O1N VGN CSN VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; low vdsat, works near triode once boosted
+
+* cascode boosters, a pair on a shared source resistor
+xmgp VGP CSP SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; its threshold sets the folding node, small gate on it for speed
+xmgn VGN CSN SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; weak inversion keeps it below the second stage gate
+xmlgp VGP VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; 2.5 uA, long for match
+xmlgn VGN VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xrsb SB VSS VSS rppd w=1u l=39u ; 10 kohm for four boosters lifts the folding node to the sinks' need
 
 * first stage loads, 20 uA per side
 xmlp1 LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u ; unit ratio at 128 um2 for flicker
@@ -98,7 +102,9 @@ xrd2 CMID CB VSS rppd w=0.5u l=94u ; 48 kohm
 xmcf1 VCMFB CMS CA CA sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; weak inversion for headroom
 xmcf2 CMD VCM_LO CB CB sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u
 xmcd1 CR VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit, mirrors 1:4 per side
-xmcc1 VCMFB VBNC CR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; replica cascode, drain at the folding node level
+xmcc1 VCMFB VGC CR VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=61.2u pd=61.2u ; boosted replica cascode, drain at the folding node level
+xmgc VGC CR SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; same as the cascode boosters
+xmlgc VGC VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xmcd2 CMD CMD VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; balances the pair
 
 .ends cfia_amp

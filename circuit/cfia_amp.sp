@@ -38,24 +38,34 @@ xmcn3 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=1
 xmcn4 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 
 * output chopper on the folding nodes
-xmon1 XP CK CSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; under 200 ohm at 0.25 V
-xmop1 XP CKB CSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmon2 XN CK CSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmop2 XN CKB CSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmon3 XP CKB CSN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmop3 XP CK CSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmon4 XN CKB CSP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmop4 XN CK CSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmon1 XP CK CSP VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; under 200 ohm at 0.25 V
+xmop1 XP CKB CSP VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmon2 XN CK CSN VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmop2 XN CKB CSN VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmon3 XP CKB CSN VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmop3 XP CK CSN VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmon4 XN CKB CSP VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+xmop4 XN CK CSP VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
 
 * folding cascodes, gain boosted
 xmnc1 O1P VGP CSP VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; low vdsat, works near triode once boosted
 xmnc2 O1N VGN CSN VSS sg13_lv_nmos w=60u l=2u ng=6 as=18p ad=18p ps=121.2u pd=121.2u ; low vdsat, works near triode once boosted
 
-* cascode boosters, a pair on a shared source resistor
-xmgp VGP CSP SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; its threshold sets the folding node, small gate on it for speed
-xmgn VGN CSN SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; weak inversion keeps it below the second stage gate
-xmlgp VGP VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; 2.5 uA, long for match
-xmlgn VGN VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+* cascode boosters, each holding its own folding node before the chopper
+xmgp BX XP SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; its threshold sets the folding node, small gate on it for speed
+xmgn BY XN SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2u ; weak inversion keeps it below the second stage gate
+xmlgp BX VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; 2.5 uA, long for match
+xmlgn BY VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+
+* gate chopper, follows the output chopper so each cascode takes the booster of its node
+xmhn1 BX CK VGP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; gate load only, fast enough at 0.6 V
+xmhp1 BX CKB VGP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhn2 BY CK VGN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhp2 BY CKB VGN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhn3 BX CKB VGN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhp3 BX CK VGN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhn4 BY CKB VGP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmhp4 BY CK VGP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrsb SB VSS VSS rppd w=1u l=39u ; 10 kohm for four boosters lifts the folding node to the sinks' need
 
 * first stage loads, 20 uA per side
@@ -97,8 +107,8 @@ xccn ZN OUTN cap_cmim w=33u l=33u
 * common-mode feedback, degenerated to keep its loop near the differential one
 xmct1 CA VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
 xmct2 CB VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xrd1 CA CMID VSS rppd w=0.5u l=94u ; 48 kohm, sets the common-mode loop near 3 MHz
-xrd2 CMID CB VSS rppd w=0.5u l=94u ; 48 kohm
+xrd1 CA CMID VSS rppd w=0.5u l=125u ; 64 kohm, sets the common-mode loop near 2 MHz
+xrd2 CMID CB VSS rppd w=0.5u l=125u ; 64 kohm
 xmcf1 VCMFB CMS CA CA sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u ; weak inversion for headroom
 xmcf2 CMD VCM_LO CB CB sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41.2u pd=41.2u
 xmcd1 CR VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit, mirrors 1:4 per side

@@ -81,6 +81,7 @@ ldc_b xb.control dc_b 1e12
 
 * starting guesses for the operating point
 .nodeset v(oa_p)=0.55 v(oa_n)=0.55 v(ob_p)=0.55 v(ob_n)=0.55 v(ina_p)=0.3 v(ina_n)=0.3 v(inb_p)=0.3 v(inb_n)=0.3
+.nodeset v(xa.gate_p)=0.6 v(xa.gate_n)=0.6 v(xb.gate_p)=0.6 v(xb.gate_n)=0.6 v(xa.vcasn)=0.55 v(xb.vcasn)=0.55
 .nodeset v(xa.control)=0.3 v(xb.control)=0.3 v(xa.fold_p)=0.2 v(xa.fold_n)=0.2 v(xb.fold_p)=0.2 v(xb.fold_n)=0.2
 
 * injection masters
@@ -109,7 +110,7 @@ print vin_a vin_b vcm_a vcm_b v(mid_a) err_out_a err_out_b vod_a vod_b i_ua op_o
 let rbreak = -1/i(vrt)
 set rb = "$&rbreak"
 print rbreak
-print v(xa.fold_p) v(xa.load_p) v(xa.tail) v(xa.control) v(ib_a) v(xa.vcasn) v(xa.vcasp)
+print v(xa.fold_p) v(xa.load_p) v(xa.tail) v(xa.control) v(ib_a) v(xa.vref) v(xa.vcasn) v(xa.vcasp)
 
 * no figure unless the operating point holds
 if op_ok

@@ -1,34 +1,56 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM_MID IB PH1 PH1B PH2 PH2B
 
 * bias
-xmn_ib IB IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; same density as the sinks, so IB sets them
-xmn_pbias vbp IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 10 uA into the pmos diode
-xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u ; same density as tail and loads
-xmp_ncas vcasn vbp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the nmos cascode bias
-xmn_ncas vcasn vcasn ncas_foot VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; cascode density
-xr_ncas ncas_foot VSS VSS rppd w=0.5u l=54u ; 28 kOhm, 0.18 V for the sinks, tracks the bias current
-xmn_pcas vcasp IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 5 uA for the pmos cascode bias
-xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=65u ; 34 kOhm, 0.2 V for the loads
+xmn_ib IB IB VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; 5 um fingers, like every mirror from it
+xmn_pbias_cas vbp vcasn pbias_mid VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=21u pd=21u ; holds the mirror drain near the sinks' voltage, since nmos gain is low
+xmn_pbias pbias_mid IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 5 uA into the pmos diode
+xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; tail density
+xmn_lbias_cas vbl vcasn lbias_foot VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=21u pd=21u
+xmn_lbias lbias_foot IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 5 uA into the load diode
+xmp_lbias lbias_mid vbl VDD VDD sg13_lv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; load density
+xmp_lbias_cas vbl vcasp lbias_mid VDD sg13_lv_pmos w=15u l=1u ng=1 as=4.5p ad=4.5p ps=31u pd=31u ; gives the diode the loads' drain voltage
+xmp_ref vcasn vbp VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
+xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
+xr_ref vref VSS VSS rppd w=0.5u l=140u ; 0.15 V cold to 0.26 V hot, the boost loops hold the folding nodes there
+xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
+xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
+xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=160u ; about 0.2 V across the loads
 
 * input pair
-xmp_tail tail vbp VDD VDD sg13_lv_pmos w=60u l=1u ng=6 as=18p ad=18p ps=126u pd=126u ; 60 uA
-xmp_inp fold_n INP tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=84u pd=84u ; weak inversion for gm, body at source for headroom
-xmp_inn fold_p INN tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=84u pd=84u ; same as mp_inp
+xmp_tail tail vbp VDD VDD sg13_lv_pmos w=120u l=2u ng=24 as=36p ad=36p ps=241u pd=241u ; 60 uA
+xmp_inp fold_n INP tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u pd=81u ; weak inversion for gm, body at source for headroom
+xmp_inn fold_p INN tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u pd=81u
 
 * folding sinks
-xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=17.5u l=2u ng=2 as=5.3p ad=5.3p ps=37u pd=37u ; fixed 17.5 uA, trimmed for output common mode
-xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=17.5u l=2u ng=2 as=5.3p ad=5.3p ps=37u pd=37u ; fixed 17.5 uA, trimmed for output common mode
-xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=63u pd=63u ; 30 uA set by the cmfb, the larger share keeps the output common mode within 10 mV
-xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=3 as=9p ad=9p ps=63u pd=63u ; 30 uA set by the cmfb, the larger share keeps the output common mode within 10 mV
+xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91u pd=91u ; fixed share, trimmed for output common mode over corners
+xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91u pd=91u
+xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; share set by the cmfb
+xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u
 
-* cascodes and loads
-xmn_cas_p OUTP vcasn fold_p VSS sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=42u pd=42u ; 1 um for output resistance
-xmn_cas_n OUTN vcasn fold_n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=42u pd=42u ; 1 um for output resistance
-xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6p ad=6p ps=42u pd=42u ; 20 uA
-xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6p ad=6p ps=42u pd=42u ; 20 uA
-xmp_load_p load_p vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=6p ad=6p ps=42u pd=42u ; 20 uA
-xmp_load_n load_n vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=6p ad=6p ps=42u pd=42u ; 20 uA
+* boosted nmos cascodes
+xmn_cas_p OUTP gate_p fold_p VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=12p ad=12p ps=81u pd=81u ; wide for a low gate voltage, so the boost input keeps its drain voltage
+xmn_cas_n OUTN gate_n fold_n VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=12p ad=12p ps=81u pd=81u
+
+* boost amplifiers
+* tie the boost inputs' wells to VDD, because the body effect raises their gate voltage
+* and keeps them saturated above the cascode gates
+xmb_tail_p boost_tail_p vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=13u pd=13u ; 3 uA
+xmb_in_p gate_p fold_p boost_tail_p VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; senses the folding node
+xmb_ref_p boost_mirror_p vref boost_tail_p VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; reference side
+xmb_diode_p boost_mirror_p boost_mirror_p VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; long for gain
+xmb_mirror_p gate_p boost_mirror_p VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+xmb_tail_n boost_tail_n vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=13u pd=13u
+xmb_in_n gate_n fold_n boost_tail_n VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+xmb_ref_n boost_mirror_n vref boost_tail_n VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+xmb_diode_n boost_mirror_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+
+* pmos cascodes and loads
+xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=60u l=1u ng=12 as=18p ad=18p ps=121u pd=121u ; wide, so it stays saturated at the top of the swing
+xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=60u l=1u ng=12 as=18p ad=18p ps=121u pd=121u
+xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=80u l=2u ng=16 as=24p ad=24p ps=161u pd=161u ; long for output resistance, wide for headroom
+xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=80u l=2u ng=16 as=24p ad=24p ps=161u pd=161u
 
 * cmfb sense
 xr_break control control_gate VSS rppd w=1u l=2u ; about 500 Ohm, the loop benches break the cmfb loop across it

@@ -125,105 +125,52 @@ if op_ok
   alter vmvc acmag = 0
   alter vmic acmag = 1
   ac dec 20 1k 10g
-  set pm_min = 180
+  setplot ac4
+  let rb = $rb
+  let tv_dm_a = -ac1.v(oa_p)/ac1.v(fa_p)
+  let if_dm_a = -ac2.i(vsa_p)
+  let tv_dm_b = -ac1.v(ob_p)/ac1.v(fb_p)
+  let if_dm_b = -ac2.i(vsb_p)
+  let tv_cm_a = -ac3.v(xa.control)/(ac3.v(xa.control) + rb)
+  let if_cm_a = (ac4.v(xa.control) - ac4.v(xa.control_gate))/rb
+  let tv_cm_b = -ac3.v(xb.control)/(ac3.v(xb.control) + rb)
+  let if_cm_b = (ac4.v(xb.control) - ac4.v(xb.control_gate))/rb
+
+  * margins of the four loops, ph1 (a) and ph2 (b)
   set crossings = 0
-  set cm_pm_min = 180
-  setplot ac2
-  let tv = -ac1.v(oa_p)/ac1.v(fa_p)
-  let i_f = -ac2.i(vsa_p)
-  let ti = (1 - i_f)/i_f
-  let t_dm_a = (tv*ti - 1)/(tv + ti + 2)
-  let mag_dm_a = abs(t_dm_a)
-  let ph_dm_a = 180/pi*cph(t_dm_a)
-  let ph0 = ph_dm_a[0]
-  let ph_dm_a = ph_dm_a - 360*floor((ph0 + 180)/360)
-  let ugf = 0
-  let pm = 0
-  meas ac ugf when mag_dm_a=1 fall=1
-  if ugf > 0
-    meas ac phx find ph_dm_a at=ugf
-    let pm = 180 + phx
-    let count = $crossings + 1
-    set crossings = "$&count"
+  foreach loop dm_a dm_b cm_a cm_b
+    let tv = tv_{$loop}
+    let i_f = if_{$loop}
+    let ti = (1 - i_f)/i_f
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let mag = abs(t)
+    let ph = 180/pi*cph(t)
+    let ph0 = ph[0]
+    let ph = ph - 360*floor((ph0 + 180)/360)
+    let ugf = 0
+    let pm = 0
+    meas ac ugf when mag=1 fall=1
+    if ugf > 0
+      meas ac phx find ph at=ugf
+      let pm = 180 + phx
+      let count = $crossings + 1
+      set crossings = "$&count"
+    end
+    let low_db = 20*log10(mag[0])
+    echo "$loop: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&low_db"
+    let pm_{$loop} = pm
   end
-  let dc_dm_a = 20*log10(mag_dm_a[0])
-  echo "dm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_a"
-  let cur = $pm_min
-  if pm < cur
-    set pm_min = "$&pm"
+  let pm_deg = pm_dm_a
+  if pm_dm_b < pm_deg
+    let pm_deg = pm_dm_b
   end
-  setplot ac4
-  let tv = -ac3.v(xa.control)/(ac3.v(xa.control) + $rb)
-  let i_f = (ac4.v(xa.control) - ac4.v(xa.control_gate))/$rb
-  let ti = (1 - i_f)/i_f
-  let t_cm_a = (tv*ti - 1)/(tv + ti + 2)
-  let mag_cm_a = abs(t_cm_a)
-  let ph_cm_a = 180/pi*cph(t_cm_a)
-  let ph0 = ph_cm_a[0]
-  let ph_cm_a = ph_cm_a - 360*floor((ph0 + 180)/360)
-  let ugf = 0
-  let pm = 0
-  meas ac ugf when mag_cm_a=1 fall=1
-  if ugf > 0
-    meas ac phx find ph_cm_a at=ugf
-    let pm = 180 + phx
-    let count = $crossings + 1
-    set crossings = "$&count"
+  let cm_pm_deg = pm_cm_a
+  if pm_cm_b < cm_pm_deg
+    let cm_pm_deg = pm_cm_b
   end
-  let dc_cm_a = 20*log10(mag_cm_a[0])
-  echo "cm_a: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_a"
-  let cur = $cm_pm_min
-  if pm < cur
-    set cm_pm_min = "$&pm"
-  end
-  setplot ac2
-  let tv = -ac1.v(ob_p)/ac1.v(fb_p)
-  let i_f = -ac2.i(vsb_p)
-  let ti = (1 - i_f)/i_f
-  let t_dm_b = (tv*ti - 1)/(tv + ti + 2)
-  let mag_dm_b = abs(t_dm_b)
-  let ph_dm_b = 180/pi*cph(t_dm_b)
-  let ph0 = ph_dm_b[0]
-  let ph_dm_b = ph_dm_b - 360*floor((ph0 + 180)/360)
-  let ugf = 0
-  let pm = 0
-  meas ac ugf when mag_dm_b=1 fall=1
-  if ugf > 0
-    meas ac phx find ph_dm_b at=ugf
-    let pm = 180 + phx
-    let count = $crossings + 1
-    set crossings = "$&count"
-  end
-  let dc_dm_b = 20*log10(mag_dm_b[0])
-  echo "dm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_dm_b"
-  let cur = $pm_min
-  if pm < cur
-    set pm_min = "$&pm"
-  end
-  setplot ac4
-  let tv = -ac3.v(xb.control)/(ac3.v(xb.control) + $rb)
-  let i_f = (ac4.v(xb.control) - ac4.v(xb.control_gate))/$rb
-  let ti = (1 - i_f)/i_f
-  let t_cm_b = (tv*ti - 1)/(tv + ti + 2)
-  let mag_cm_b = abs(t_cm_b)
-  let ph_cm_b = 180/pi*cph(t_cm_b)
-  let ph0 = ph_cm_b[0]
-  let ph_cm_b = ph_cm_b - 360*floor((ph0 + 180)/360)
-  let ugf = 0
-  let pm = 0
-  meas ac ugf when mag_cm_b=1 fall=1
-  if ugf > 0
-    meas ac phx find ph_cm_b at=ugf
-    let pm = 180 + phx
-    let count = $crossings + 1
-    set crossings = "$&count"
-  end
-  let dc_cm_b = 20*log10(mag_cm_b[0])
-  echo "cm_b: ugf = $&ugf pm = $&pm low-frequency loop gain db = $&dc_cm_b"
-  let cur = $cm_pm_min
-  if pm < cur
-    set cm_pm_min = "$&pm"
-  end
+  set pm_figure = "$&pm_deg"
+  set cm_pm_figure = "$&cm_pm_deg"
+
   * dc gain over +-0.3 V differential output, copy a
   dc vset -0.36 0.36 0.02
   let vod = v(oa_p) - v(oa_n)
@@ -243,12 +190,12 @@ if op_ok
   let gain0_db = 20*log10(abs(gain[18]))
   print vod vid gain
   if $crossings = 4
-    echo "pm_deg = $pm_min"
-    echo "cm_pm_deg = $cm_pm_min"
+    echo "pm_deg = $pm_figure"
+    echo "cm_pm_deg = $cm_pm_figure"
   else
     echo "a loop has no unity-gain crossing, no margin figure"
   end
-  echo "gain_db = $&gain_db"
+  echo "dc_gain_db = $&gain_db"
   echo "gain0_db = $&gain0_db"
 else
   echo "operating point out of its window, no figure"

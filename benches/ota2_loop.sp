@@ -176,11 +176,12 @@ if op_ok
   let vod = v(oa_p) - v(oa_n)
   let vid = v(ina_p) - v(ina_n)
   let gain = deriv(vod)/deriv(vid)
-  let gsel = gain
   let gain_db = 200
+  let inside = 0
   let k = 0
   while k < length(vod)
     if abs(vod[k]) <= 0.305
+      let inside = inside + 1
       if 20*log10(abs(gain[k])) < gain_db
         let gain_db = 20*log10(abs(gain[k]))
       end
@@ -195,7 +196,12 @@ if op_ok
   else
     echo "a loop has no unity-gain crossing, no margin figure"
   end
-  echo "dc_gain_db = $&gain_db"
+* a sweep that fell short of the swing prints no gain
+  if inside >= 30
+    echo "dc_gain_db = $&gain_db"
+  else
+    echo "the dc sweep covered $&inside points of the swing, no gain figure"
+  end
   echo "gain0_db = $&gain0_db"
 else
   echo "operating point out of its window, no figure"

@@ -13,10 +13,10 @@ xmrn_n rightn PH1 VCM_LO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4
 xmrn_p rightn PH1B VCM_LO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * right plates to the summing nodes on ph2
-xmip_n rightp PH2 SUMP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; same as the ph1 switch
-xmip_p rightp PH2B SUMP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmin_n rightn PH2 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmin_p rightn PH2B SUMN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmip_n rightp PH2 SUMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; twice the ph1 switch, its resistance with 1 pF slowed ota1 settling
+xmip_p rightp PH2B SUMP VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xmin_n rightn PH2 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmin_p rightn PH2B SUMN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
 * input plates shorted on ph2d
 * shorting the plates moves no common-mode charge, so the cfia sees no dac memory
@@ -30,14 +30,14 @@ xmdcn_n dacn PH1D VCM_LO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4
 xmdcn_p dacn PH1DB VCM_LO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * dac references on ph2d, bs high raises the positive side
-xmdpp_n dacp DP VREFP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; pmos carries most at 0.48 V
-xmdpp_p dacp DPB VREFP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmdpn_n dacp DN VREFN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; nmos carries most at 0.12 V
-xmdpn_p dacp DNB VREFN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmdnn_n dacn DP VREFN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmdnn_p dacn DPB VREFN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmdnp_n dacn DN VREFP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmdnp_p dacn DNB VREFP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmdpp_n dacp DP VREFP VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=13u pd=13u ; three times the input switches, weak at 0.48 V at slow_cold
+xmdpp_p dacp DPB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=25.6u pd=25.6u
+xmdpn_n dacp DN VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=13u pd=13u ; nmos carries most at 0.12 V
+xmdpn_p dacp DNB VREFN VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=25.6u pd=25.6u
+xmdnn_n dacn DP VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=13u pd=13u
+xmdnn_p dacn DPB VREFN VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=25.6u pd=25.6u
+xmdnp_n dacn DN VREFP VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=13u pd=13u
+xmdnp_p dacn DNB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=25.6u pd=25.6u
 
 * sampling and dac capacitors, a1 = b1 = 0.25
 xcsp rightp leftp cap_cmim w=18.2u l=18.2u ; 0.5 pF, kT/C far below the cfia noise

@@ -7,15 +7,19 @@ xmn_pbias pbias_mid IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u p
 xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; tail density
 xmn_lbias_cas vbl vcasn lbias_foot VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=21u pd=21u
 xmn_lbias lbias_foot IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 5 uA into the load diode
-xmp_lbias lbias_mid vbl VDD VDD sg13_lv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; load density
+xmp_lbias lbias_mid vbl VDD VDD sg13_lv_pmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u ; load density
 xmp_lbias_cas vbl vcasp lbias_mid VDD sg13_lv_pmos w=15u l=1u ng=1 as=4.5p ad=4.5p ps=31u pd=31u ; gives the diode the loads' drain voltage
-xmp_ref vcasn vbp VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
+* feed the cascode gate bias from its own mirror, not from vbp, because vbp itself needs
+* vcasn, and the two would hold each other off through a supply ramp
+xmn_ref_sink vbr IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA
+xmp_ref_diode vbr vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
+xmp_ref vcasn vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
 xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
-xr_ref vref VSS VSS rppd w=0.5u l=140u ; 0.15 V cold to 0.26 V hot, the boost loops hold the folding nodes there
+xr_ref vref VSS VSS rppd w=0.5u l=125u ; the boost loops hold the folding nodes at this level
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
 xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=160u ; about 0.2 V across the loads
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=130u ; about 0.2 V across the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=120u l=2u ng=24 as=36p ad=36p ps=241u pd=241u ; 60 uA
@@ -23,14 +27,14 @@ xmp_inp fold_n INP tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u
 xmp_inn fold_p INN tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u pd=81u
 
 * folding sinks
-xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91u pd=91u ; fixed share, trimmed for output common mode over corners
-xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91u pd=91u
+xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=55u l=2u ng=11 as=16.5p ad=16.5p ps=111u pd=111u ; fixed share, trimmed for output common mode over corners
+xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=55u l=2u ng=11 as=16.5p ad=16.5p ps=111u pd=111u
 xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; share set by the cmfb
 xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u
 
 * boosted nmos cascodes
-xmn_cas_p OUTP gate_p fold_p VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=12p ad=12p ps=81u pd=81u ; wide for a low gate voltage, so the boost input keeps its drain voltage
-xmn_cas_n OUTN gate_n fold_n VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=12p ad=12p ps=81u pd=81u
+xmn_cas_p OUTP gate_p fold_p VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=18p ad=18p ps=121u pd=121u ; wide for a low gate voltage, so the boost input keeps its drain voltage
+xmn_cas_n OUTN gate_n fold_n VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=18p ad=18p ps=121u pd=121u
 
 * boost amplifiers
 * tie the boost inputs' wells to VDD, because the body effect raises their gate voltage
@@ -47,10 +51,10 @@ xmb_diode_n boost_mirror_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as
 xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
 
 * pmos cascodes and loads
-xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=60u l=1u ng=12 as=18p ad=18p ps=121u pd=121u ; wide, so it stays saturated at the top of the swing
-xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=60u l=1u ng=12 as=18p ad=18p ps=121u pd=121u
-xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=80u l=2u ng=16 as=24p ad=24p ps=161u pd=161u ; long for output resistance, wide for headroom
-xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=80u l=2u ng=16 as=24p ad=24p ps=161u pd=161u
+xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=110u l=1u ng=22 as=33p ad=33p ps=221u pd=221u ; wide, so it stays saturated at the top of the swing
+xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=110u l=1u ng=22 as=33p ad=33p ps=221u pd=221u
+xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u ; long for output resistance, wide for headroom
+xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u
 
 * cmfb sense
 xr_break control control_gate VSS rppd w=1u l=2u ; about 500 Ohm, the loop benches break the cmfb loop across it

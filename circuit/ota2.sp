@@ -2,16 +2,20 @@
 
 * bias
 xmn_ib IB IB VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; 5 um fingers, like every mirror from it
-xmn_pbias_cas vbp vcasn pbias_mid VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=21u pd=21u ; holds the mirror drain near the sinks' voltage, since nmos gain is low
-xmn_pbias pbias_mid IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 5 uA into the pmos diode
-xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; tail density
-xmn_lbias_cas vbl vcasn lbias_foot VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=21u pd=21u
-xmn_lbias lbias_foot IB VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; 5 uA into the load diode
-xmp_lbias lbias_mid vbl VDD VDD sg13_lv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; load density
+xmn_pbias_cas vbp vcasn pbias_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; holds the mirror drain near the sinks' voltage, since nmos gain is low
+xmn_pbias pbias_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA into the pmos diode
+xmp_pbias vbp vbp VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
+xmn_lbias_cas vbl vcasn lbias_foot VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
+xmn_lbias lbias_foot IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA into the load diode
+xmp_lbias lbias_mid vbl VDD VDD sg13_lv_pmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; load density
 xmp_lbias_cas vbl vcasp lbias_mid VDD sg13_lv_pmos w=15u l=1u ng=1 as=4.5p ad=4.5p ps=31u pd=31u ; gives the diode the loads' drain voltage
-xmp_ref vcasn vbp VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
+* feed the cascode gate bias from its own mirror, not from vbp, because vbp itself needs
+* vcasn, and the two would hold each other off through a supply ramp
+xmn_ref_sink vbr IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA
+xmp_ref_diode vbr vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
+xmp_ref vcasn vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
 xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
-xr_ref vref VSS VSS rppd w=0.5u l=140u ; 0.15 V cold to 0.26 V hot, the boost loops hold the folding nodes there
+xr_ref vref VSS VSS rppd w=0.5u l=140u ; the boost loops hold the folding nodes at this level
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
 xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density

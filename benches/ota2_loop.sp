@@ -17,10 +17,10 @@ xrt rt 0 0 rppd w=1u l=2u ; copy of the cell's break resistor, measures it
 * one bias block per copy, unused outputs loaded by the other blocks' bias diodes
 xbias_a VDD VSS ib_cfia_a ib_ota1_a ib_a mid_a bias
 xload_cfia_a ib_cfia_a ib_cfia_a VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xload_ota1_a ib_ota1_a ib_ota1_a VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota1_a ib_ota1_a ib_ota1_a VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 xbias_b VDD VSS ib_cfia_b ib_ota1_b ib_b mid_b bias
 xload_cfia_b ib_cfia_b ib_cfia_b VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xload_ota1_b ib_ota1_b ib_ota1_b VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota1_b ib_ota1_b ib_ota1_b VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * copy a: ph1 connection
 vdd_a VDD sup_a 0

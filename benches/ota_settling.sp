@@ -13,6 +13,10 @@ ota_settling
 .csparam test_a={test_a}
 .csparam test_b={test_b}
 
+* tighten reltol, because at the default the run stopped with 'timestep too small' at a clock
+* edge at tt, slow_hot and fast_cold, and 0.1% is read from it
+.options reltol=1e-4
+
 * supply and references
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd_chip 0.2

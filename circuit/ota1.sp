@@ -19,7 +19,7 @@ xr_ref vref VSS VSS rppd w=0.5u l=125u ; the boost loops hold the folding nodes 
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
 xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=130u ; about 0.2 V across the loads
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=120u ; about 0.2 V across the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=120u l=2u ng=24 as=36p ad=36p ps=241u pd=241u ; 60 uA
@@ -51,8 +51,8 @@ xmb_diode_n boost_mirror_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as
 xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
 
 * pmos cascodes and loads
-xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=110u l=1u ng=22 as=33p ad=33p ps=221u pd=221u ; wide, so it stays saturated at the top of the swing
-xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=110u l=1u ng=22 as=33p ad=33p ps=221u pd=221u
+xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=140u l=1u ng=28 as=42p ad=42p ps=281u pd=281u ; wide, so it stays saturated at the top of the swing
+xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=140u l=1u ng=28 as=42p ad=42p ps=281u pd=281u
 xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u ; long for output resistance, wide for headroom
 xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u
 

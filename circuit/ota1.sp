@@ -15,11 +15,11 @@ xmn_ref_sink vbr IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u p
 xmp_ref_diode vbr vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
 xmp_ref vcasn vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
 xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
-xr_ref vref VSS VSS rppd w=0.5u l=125u ; the boost loops hold the folding nodes at this level
+xr_ref vref VSS VSS rppd w=0.5u l=125u ; 0.12 V cold to 0.22 V hot, where the boost loops hold the folding nodes
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
-xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=120u ; about 0.2 V across the loads
+xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; one gate voltage below xr_pcas
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=120u ; 0.11 to 0.23 V across the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=120u l=2u ng=24 as=36p ad=36p ps=241u pd=241u ; 60 uA
@@ -27,9 +27,9 @@ xmp_inp fold_n INP tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u
 xmp_inn fold_p INN tail tail sg13_lv_pmos w=40u l=0.4u ng=4 as=12p ad=12p ps=81u pd=81u
 
 * folding sinks
-xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=55u l=2u ng=11 as=16.5p ad=16.5p ps=111u pd=111u ; fixed share, trimmed for output common mode over corners
+xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=55u l=2u ng=11 as=16.5p ad=16.5p ps=111u pd=111u ; fixed 27.5 uA, trimmed for output common mode over corners
 xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=55u l=2u ng=11 as=16.5p ad=16.5p ps=111u pd=111u
-xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; share set by the cmfb
+xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; 30 uA set by the cmfb
 xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u
 
 * boosted nmos cascodes
@@ -53,7 +53,7 @@ xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p a
 * pmos cascodes and loads
 xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=140u l=1u ng=28 as=42p ad=42p ps=281u pd=281u ; wide, so it stays saturated at the top of the swing
 xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=140u l=1u ng=28 as=42p ad=42p ps=281u pd=281u
-xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u ; long for output resistance, wide for headroom
+xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u ; 25 uA, long for output resistance, wide for headroom
 xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=150u l=2u ng=30 as=45p ad=45p ps=301u pd=301u
 
 * cmfb sense

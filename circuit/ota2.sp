@@ -15,11 +15,11 @@ xmn_ref_sink vbr IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u p
 xmp_ref_diode vbr vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
 xmp_ref vcasn vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
 xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
-xr_ref vref VSS VSS rppd w=0.5u l=140u ; the boost loops hold the folding nodes at this level
+xr_ref vref VSS VSS rppd w=0.5u l=140u ; 0.14 V cold to 0.24 V hot, where the boost loops hold the folding nodes
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
-xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; cascode density
-xr_pcas VDD pcas_foot VSS rppd w=0.5u l=160u ; about 0.2 V across the loads
+xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; one gate voltage below xr_pcas
+xr_pcas VDD pcas_foot VSS rppd w=0.5u l=160u ; 0.13 to 0.26 V across the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; 30 uA
@@ -27,9 +27,9 @@ xmp_inp fold_n INP tail tail sg13_lv_pmos w=20u l=0.4u ng=2 as=6p ad=6p ps=41u p
 xmp_inn fold_p INN tail tail sg13_lv_pmos w=20u l=0.4u ng=2 as=6p ad=6p ps=41u pd=41u
 
 * folding sinks
-xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=22.5u l=2u ng=4 as=6.75p ad=6.75p ps=46u pd=46u ; fixed share, trimmed for output common mode over corners
+xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=22.5u l=2u ng=4 as=6.75p ad=6.75p ps=46u pd=46u ; fixed 11.25 uA, trimmed for output common mode over corners
 xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=22.5u l=2u ng=4 as=6.75p ad=6.75p ps=46u pd=46u
-xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u ; share set by the cmfb
+xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u ; 15 uA set by the cmfb
 xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u
 
 * boosted nmos cascodes
@@ -53,7 +53,7 @@ xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p a
 * pmos cascodes and loads
 xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=30u l=1u ng=6 as=9p ad=9p ps=61u pd=61u ; wide, so it stays saturated at the top of the swing
 xmp_cas_n OUTN vcasp load_n VDD sg13_lv_pmos w=30u l=1u ng=6 as=9p ad=9p ps=61u pd=61u
-xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=12p ad=12p ps=81u pd=81u ; long for output resistance, wide for headroom
+xmp_load_p load_p vbl VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=12p ad=12p ps=81u pd=81u ; 10 uA, long for output resistance, wide for headroom
 xmp_load_n load_n vbl VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=12p ad=12p ps=81u pd=81u
 
 * cmfb sense

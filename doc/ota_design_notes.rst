@@ -1,73 +1,248 @@
 OTA design notes
 ================
 
-ota1 and ota2 are folded cascodes with a PMOS input pair, NMOS folding sinks split
-between a fixed part and a part set by the switched-capacitor CMFB, and PMOS cascode
-loads. The figures below were printed by the ota1_loop and ota2_loop benches
-(`signoff sim signoff/taimag.toml ota1_loop --corner X`, run during the first cut) and
-are not yet sign-off results.
+ota1 and ota2 are two sizings of one fully differential folded cascode. A PMOS input pair
+at 0.3 V common mode feeds NMOS folding sinks, which are split between a fixed share and a
+share set by the switched-capacitor CMFB. The NMOS cascodes are gain-boosted and the PMOS
+cascodes and loads are plain, long and wide. ota2 carries half of ota1's currents, with
+the same current densities.
+
+Each NMOS cascode has its own boost amplifier, a five-transistor stage with a PMOS input
+pair that compares the folding node with a reference (vref) and drives the cascode gate.
+The boost inputs sit in wells tied to VDD. The body effect raises their gate-source voltage
+above the cascode's, so their drains stay saturated at the cascode gate. The cascodes are
+wide for the same reason, since a low gate-source voltage leaves the boost input its drain
+voltage. vref is a bias current in an rppd, so it follows the bias block's current and the
+devices' overdrive over corners.
+
+Every bias mirror from IB has 5 um fingers, like the IB diode, and the NMOS mirrors that
+feed the PMOS diodes are cascoded from vcasn, so their drains sit near the sinks' drain
+voltage. The load diode sits under a replica of the load cascode. The vcasn branch is fed
+by its own mirror from IB rather than from vbp, because vbp is itself fed through a
+cascode that vcasn biases.
+
+int1's DAC switches and its ph2 switches to the summing nodes were widened for ota1's
+settling (see Failures and fixes below). int2's input switches were kept as they were,
+because int2 samples int1's output to within 0.003% at slow_cold.
+
+Operating levels
+----------------
+
+Levels read from the loop benches' operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ota1
+     - ota2
+   * - folding nodes (vref)
+     - 0.12 V at slow_cold to 0.22 V at slow_hot
+     - 0.14 to 0.24 V
+   * - across the PMOS loads
+     - 0.11 V at slow_cold to 0.23 V at slow_hot
+     - 0.13 to 0.26 V
+   * - output common-mode error at the operating point
+     - within 1.8 mV
+     - within 5.3 mV
+   * - tail and output branch, tt
+     - 60 uA and 25 uA
+     - 30 uA and 10 uA
+
+Loop figures per corner
+-----------------------
+
+Each row was printed by `signoff sim signoff/taimag.toml ota1_loop --corner CORNER` and
+`signoff sim signoff/taimag.toml ota2_loop --corner CORNER` on the schematic. The lowest
+gain is the least incremental gain (d vod / d vid) over a DC sweep of the differential
+output from -0.3 to +0.3 V. The margins are given for ph1 and ph2, and the rows read the
+worse of the two. The current is drawn from VDD and IB at the corner's supply.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - ota1 pm / cm_pm (deg)
-     - ota1 lowest gain (dB)
+     - ota1 lowest gain / at zero (dB)
+     - ota1 pm ph1 / ph2 (deg)
+     - ota1 cm_pm ph1 / ph2 (deg)
      - ota1 current (uA)
-     - ota2 pm / cm_pm (deg)
-     - ota2 lowest gain (dB)
+     - ota2 lowest gain / at zero (dB)
+     - ota2 pm ph1 / ph2 (deg)
+     - ota2 cm_pm ph1 / ph2 (deg)
      - ota2 current (uA)
    * - tt
-     - 75.4 / 80.0
-     - 51.3
-     - 148
-     - 71.9 / 82.2
-     - 50.7
-     - 78
+     - 71.6 / 72.1
+     - 78.5 / 82.1
+     - 86.1 / 89.1
+     - 149
+     - 72.1 / 72.7
+     - 69.3 / 78.5
+     - 79.5 / 85.6
+     - 80
    * - slow_cold
-     - 74.1 / 81.6
-     - 52.2
-     - 85
-     - 70.3 / 83.7
-     - 51.2
-     - 45
+     - 73.0 / 73.6
+     - 76.6 / 82.0
+     - 84.6 / 88.5
+     - 82
+     - 73.9 / 74.5
+     - 67.3 / 79.4
+     - 78.1 / 85.0
+     - 44
    * - slow_hot
-     - 75.2 / 79.8
-     - 46.4
-     - 150
-     - 72.9 / 82.6
-     - 46.1
-     - 80
+     - 67.0 / 68.7
+     - 79.1 / 82.0
+     - 85.5 / 89.7
+     - 161
+     - 65.0 / 69.1
+     - 70.9 / 78.4
+     - 79.6 / 86.3
+     - 87
    * - fast_cold
-     - 74.4 / 80.3
-     - 54.0
-     - 152
-     - 70.6 / 82.3
-     - 53.0
-     - 80
+     - 74.2 / 74.6
+     - 77.6 / 82.0
+     - 87.0 / 89.3
+     - 141
+     - 74.9 / 75.3
+     - 68.2 / 78.2
+     - 80.0 / 85.7
+     - 77
 
-Settling in 60 ns at slow_cold has not been simulated.
+The design targets are 66 dB (ota1) and 50 dB (ota2) over the swing, 65 deg for both
+margins in both phases, and about 150 uA and 80 uA at tt. All are met. ota1's gain at
+slow_hot has 1.0 dB of margin, and ota2's ph1 margin at slow_cold has 2.3 deg.
+
+Settling
+--------
+
+The ota_settling bench runs the modulator block with its bias block and clock generator
+from a supply ramp. Bench sources drive the clock, the bitstream and a 1 kOhm stand-in for
+the CFIA output, and every source has a 1 ns edge. Sixteen regular cycles with an
+alternating bitstream are followed by two cycles whose ph2 is held for 500 ns. In the
+first, int1 integrates a 0.36 V differential input against the DAC (a step of about
+180 mV). In the second, int2 samples int1's output and integrates it. The settling error
+is the output's distance 60 ns after ph2 rises from its value 400 ns after, as a share of
+the step. The sampling error is the difference between int2's sampling capacitor voltage
+and int1's output when ph1 opens the right plates. Each row was printed by
+`signoff sim signoff/taimag.toml ota_settling --corner CORNER`, and only slow_cold is
+held to the design targets (0.1% for ota1, 1% for ota2, 1% for int2's sampling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ota1 step (mV)
+     - ota1 error at 60 ns (%)
+     - ota2 step (mV)
+     - ota2 error at 60 ns (%)
+     - int2 sampling error (%)
+   * - slow_cold
+     - 180.9
+     - 0.033
+     - 192.9
+     - 0.0005
+     - 0.003
+   * - tt
+     - 180.6
+     - 0.00006
+     - 213.4
+     - 0.0002
+     - 0.0002
+   * - slow_hot
+     - 181.1
+     - 0.004
+     - 204.8
+     - 0.046
+     - 0.0002
+   * - fast_cold
+     - 180.2
+     - 0.0003
+     - 188.8
+     - 0.0002
+     - below the print resolution
+
+int2 input switches
+-------------------
+
+The on-resistance of one int2 input switch (10 um NMOS and 20 um PMOS, 0.13 um) was taken
+from a one-off operating-point deck at slow_cold with 1 mV across the switch. It is not a
+bench of the project. The peak at VCM_MID gives a time constant of 1.6 ns with the 0.25 pF
+sampling capacitor, against about 70 ns of ph1, so no bootstrapped switch is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node level (V)
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.54
+     - 0.6
+     - 0.7
+     - 0.8
+   * - on-resistance (kOhm)
+     - 0.23
+     - 0.54
+     - 2.6
+     - 6.3
+     - 3.4
+     - 0.68
+     - 0.32
+
+The same deck gave 13.3 kOhm for int1's former DAC switch (2 um NMOS and 4 um PMOS) at
+0.48 V, and 2.7 kOhm for the present one (6 um and 12 um).
 
 Failures and fixes
 ------------------
 
-DC gain. ota1 reaches 46 to 54 dB against its 66 dB design target, and ota2 falls
-below 50 dB at slow_hot at the low edge of the output swing. sg13_lv_nmos shows an
-intrinsic gain of only about 18 to 34 at 0.2 to 0.6 V drain voltage for lengths from
-0.5 to 4 um, which limits an NMOS-cascoded folded cascode to about 50 dB. Gain boosting of
-the NMOS cascodes is the planned fix and has not been tried.
+DC gain. The unboosted design reached 46 to 54 dB, because sg13_lv_nmos shows an intrinsic
+gain of only about 18 to 34 and the folding node sees the sinks' and the pair's output
+resistance. Gain boosting of the NMOS cascodes and wider, longer PMOS loads and cascodes
+raised the lowest gain to 65 to 75 dB.
 
-Common-mode loop break. A loop broken at the output ports read about -37 dB, because the
-CMFB closes inside the cell. A 580 Ohm rppd between the CMFB control node and the sink
-gates now gives the bench a place to inject.
+Boost input out of saturation. With the boost inputs' wells at their sources, the boost
+input's drain-source voltage (its own gate-source voltage less the cascode's) was 0.14 to
+0.25 V against a saturation voltage of 0.16 to 0.26 V, so the boost gain was only about 8.
+Tying the wells to VDD and widening the cascodes to 60 um (ota1) raised it to about 20.
 
-Cascode bias. Stacked diodes put the folding node at 0.47 V and left 32 dB at the swing
-edges. The cascode gate is now set by a device at cascode current density on an rppd, which
-holds the folding node near 0.18 V.
+Folding nodes too low. The first reference resistor (40 um at 5 uA) put vref at 0.14 V at
+slow_hot, which left the sinks in triode with a gain of about 3. The reference resistor was lengthened to 125 um (ota1) and 140 um (ota2).
 
-Output common mode. The fixed sinks did not match the load current over corners, so the
-output common mode was off by -15 to +26 mV. The CMFB devices now carry 60% of the sink
-current, and every corner is within 8 mV.
+Output common mode over corners. With uncascoded bias mirrors the CMFB error ranged from
+-10 to +13 mV over the corners, against the operating-point window of 10 mV, and retrimming
+the fixed sinks only moved the spread. The NMOS mirrors that feed the PMOS diodes had 0.6 to
+0.9 V across them against 0.27 V on the IB diode, and carried 17 to 37% more current than
+intended, with different finger widths adding more. Cascoding those mirrors and using
+5 um fingers throughout brought the error within 1.8 mV (ota1) and 5.3 mV (ota2).
 
-Operating point at slow_cold. The bench's DC feedback made the operating point fail with
-'timestep too small'. `.nodeset` guesses in the bench fixed it.
+Start-up. The first cascoded bias fed the vcasn branch from vbp while vbp's own mirror was
+cascoded from vcasn. The loop benches found the right point from their starting guesses,
+but the settling bench, which starts from a supply ramp, left vref at 0 V and both OTAs off.
+vcasn now has its own mirror branch from IB.
+
+Settling at slow_cold. The first settling run read 0.99% for ota1. The output branch
+(20 uA) was smaller than half the tail (30 uA), so the cascode on the side that took the
+whole tail current starved during slewing and the output rang. Raising the output branch
+to 30 uA gave 0.35%. The rest came from int1's switches. A DAC switch at 0.48 V measured
+13.3 kOhm at slow_cold, in series with 0.5 pF, and the ph2 switches to the summing nodes
+added to it. With three times wider DAC switches and twice wider summing switches, an
+output branch of 25 uA gives 0.033%.
+
+Timestep too small. The settling bench stopped with 'timestep too small' at 1.25 us (tt,
+slow_hot) and 2.5 us (fast_cold), with the first clock edges after the supply ramp, naming
+node vdd_chip. With `.options reltol=1e-4` in the bench, all four corners finish. Several
+sizings tried on the way (20 um ota1 cascodes, four times wider DAC switches, a close
+variant of the present ota1 with int1's former switches) stopped the same way at slow_cold, while close neighbours
+finished, so the whole-circuit benches must be watched for the same stop.
+
+DC sweep at fast_cold. ota2 with 30 um boosted cascodes failed the loop bench's DC sweep at
+fast_cold (gmin stepping failed). ota2 keeps 20 um cascodes. The loop benches print no gain
+unless the sweep covers at least 30 points of the swing.
+
+Not yet run
+-----------
+
+The whole-circuit benches (modulator and testmode) were not run with these OTAs. ota1 and
+ota2 have 18 MOS more each (about 406 MOS in the whole circuit), and int1's phase and DAC
+gates load ph2, ph2b, dp, dpb, dn and dnb more than the clock generator's load estimates
+assume. The clkgen bench's fixed loads were not updated, and the CFIA benches still load
+the bias block's ota1 and ota2 outputs with the former 10 um IB diode.

@@ -36,8 +36,8 @@ xmux vdd_chip 0 bridge_p bridge_n inp inn vrefp vrefn vcm_lo ser serb short shor
 xcfia vdd_chip 0 inp inn outp outn vcm_lo ib_cfia chop chopb cfia
 
 * ota bias loads, nmos diodes as in the blocks
-xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
-xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u
+xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
+xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * int1 input network as load
 cload_p outp 0 0.5p

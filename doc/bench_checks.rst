@@ -30,11 +30,19 @@ first landing).
    * - ota1_loop, ota2_loop
      - inputs within 10 mV of 0.3 V, outputs within 10 mV of VCM_MID and differential
        output within 10 mV in both copies, and a crossing in all four loops
-     - no pm_deg, cm_pm_deg, gain_db or gain0_db
+     - no pm_deg, cm_pm_deg, dc_gain_db or gain0_db
+   * - ota1_loop, ota2_loop
+     - the DC sweep covers at least 30 points of the +-0.3 V swing
+     - no dc_gain_db
+   * - ota_settling
+     - the transient reaches its stop time and every edge and level measure succeeds
+     - no settling or sampling figure
 
 cfia_dc, noise and cfia_loop take IB_CFIA from the bias block. Its IB_OTA1 and IB_OTA2
-outputs are loaded by the OTAs' own bias diode (sg13_lv_nmos, 10 um by 2 um, two
-fingers), and VCM_MID by its own decoupling only. The startup bench loads them the same
+outputs are loaded by the OTAs' own bias diode (sg13_lv_nmos, 20 um by 2 um, four
+fingers), and VCM_MID by its own decoupling only. The diode was 10 um by 2 um with two
+fingers before the OTAs were boosted. After the change cfia_loop and noise at tt read the
+same figures to four digits, and cfia_dc and startup were not run again. The startup bench loads them the same
 way. In ota1_loop and ota2_loop the unused outputs of each bias block are loaded by the
 other blocks' diodes, IB_CFIA by cfia_amp's (6 um by 3 um), and ota2_loop takes its
 current from IB_OTA2, where it took IB_OTA1 before.

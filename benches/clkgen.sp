@@ -33,16 +33,16 @@ xclkgen vdd_chip vss_chip clk rst_n chop_d bs bsb ph1 ph1b ph1d ph1db ph2 ph2b p
 * wires from the parents: 40 fF on each phase and chopper pin, 20 fF on each dac pin, 30 fF more on the chopper pins
 cph1 ph1 vss_chip 68f ; int1 and int2 4 um nmos each, ota1 and ota2 2 um nmos each, comparator 4 um nmos and 4 um pmos
 cph1b ph1b vss_chip 65f ; int1 and int2 8 um pmos each, ota1 and ota2 4 um pmos each
-cph2 ph2 vss_chip 57f ; int1 and int2 4 um nmos each, ota1 and ota2 2 um nmos each
-cph2b ph2b vss_chip 65f ; int1 and int2 8 um pmos each, ota1 and ota2 4 um pmos each
+cph2 ph2 vss_chip 63f ; int1 8 um nmos, int2 4 um nmos, ota1 and ota2 2 um nmos each
+cph2b ph2b vss_chip 73f ; int1 16 um pmos, int2 8 um pmos, ota1 and ota2 4 um pmos each
 cph1d ph1d vss_chip 84f ; int1 8 um nmos, int2 4 um nmos at 0.3 V and 20 um at 0.6 V
 cph1db ph1db vss_chip 108f ; int1 16 um pmos, int2 8 um pmos at 0.3 V and 40 um at 0.6 V
 cph2d ph2d vss_chip 56f ; int1 2 um nmos, int2 10 um nmos at 0.6 V
 cph2db ph2db vss_chip 66f ; int1 4 um pmos, int2 20 um pmos at 0.6 V
-cdp dp vss_chip 32f ; int1 and int2 4 um nmos each
-cdpb dpb vss_chip 36f ; int1 and int2 8 um pmos each
-cdn dn vss_chip 32f
-cdnb dnb vss_chip 36f
+cdp dp vss_chip 44f ; int1 12 um nmos, int2 4 um nmos
+cdpb dpb vss_chip 52f ; int1 24 um pmos, int2 8 um pmos
+cdn dn vss_chip 44f
+cdnb dnb vss_chip 52f
 cchop chop vss_chip 150f ; cfia_core and cfia_amp 16 um nmos and 16 um pmos each
 cchopb chopb vss_chip 150f
 

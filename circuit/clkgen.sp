@@ -11,8 +11,8 @@ xnor2 on2 CLK PH1D VDD VSS sg13g2_nor2_2
 * phase drivers
 xph1b PH1B on1 VDD VSS sg13g2_inv_4 ; 65 fF of switch gates and wire, and the rc
 xph1 PH1 PH1B VDD VSS sg13g2_inv_4 ; 68 fF of switch gates and wire
-xph2b PH2B on2 VDD VSS sg13g2_inv_4 ; 65 fF of switch gates and wire, and the rc
-xph2 PH2 PH2B VDD VSS sg13g2_inv_4 ; 57 fF of switch gates and wire
+xph2b PH2B on2 VDD VSS sg13g2_inv_4 ; 73 fF of switch gates and wire, and the rc
+xph2 PH2 PH2B VDD VSS sg13g2_inv_4 ; 63 fF of switch gates and wire
 
 * delay rc
 * the rc and the gates after it set the gap: 2.22 ns at fast_cold, the corner of least rc
@@ -30,9 +30,9 @@ xph2db PH2DB late2 VDD VSS sg13g2_inv_4 ; 66 fF of switch gates and wire
 xph2d PH2D PH2DB VDD VSS sg13g2_inv_4 ; 56 fF and the dac gating
 
 * dac gating
-xdpb DPB BS PH2D VDD VSS sg13g2_nand2_2 ; 36 fF of dac switch gates and wire, and an inv_2
+xdpb DPB BS PH2D VDD VSS sg13g2_nand2_2 ; 52 fF of dac switch gates and wire, and an inv_2
 xdnb DNB BSB PH2D VDD VSS sg13g2_nand2_2
-xdp DP DPB VDD VSS sg13g2_inv_2 ; 32 fF of dac switch gates and wire
+xdp DP DPB VDD VSS sg13g2_inv_2 ; 44 fF of dac switch gates and wire
 xdn DN DNB VDD VSS sg13g2_inv_2
 
 * chopper retiming

@@ -145,6 +145,11 @@ of the whole run, 32 clocks from time zero, on a machine shared with other runs.
      - 8.0
      - 13.5
 
+int1's ph2 and DAC switches were later widened, and the bench's loads grew to 63 fF on ph2,
+73 fF on ph2b, 44 fF on dp and dn, and 52 fF on dpb and dnb. The same command then read a
+gap_ns of 2.94 ns at tt, 2.22 ns at fast_cold, 4.23 ns at slow_cold and 3.91 ns at slow_hot,
+with no failed check. The other columns were not recorded again.
+
 The gap at the slow corners is 3.9 to 4.3 ns rather than the 3.4 ns of the taimag
 architecture (section Blocks): the five gates in the gap path slow down more from ff at
 1.32 V to ss at 1.08 V than the RC does (1.5 times from the best to the worst resistor and

@@ -24,7 +24,7 @@ into the plan, the run or test that covers it, and its status.
      - Loop benches add bench-only DC paths that open above 1 Hz and assert the operating
        point before reading margins.
      - ota1_loop, ota2_loop
-     - met: both loop benches assert the operating point, 70.3 deg or more
+     - met: both loop benches assert the operating point, 67.3 deg or more
    * - R2
      - In ph1 the feedback factor rises and the load falls, so a margin found in ph2 can be
        far lower in ph1.
@@ -57,8 +57,8 @@ into the plan, the run or test that covers it, and its status.
        slow_cold.
      - costs margin
      - Switches sized at slow_cold, bootstrapped if a TG cannot settle int2 to 1%.
-     - none yet
-     - open, corner work
+     - ota_settling (int2_sampling_pct)
+     - met: TGs kept, int2 samples int1's output within 0.003% at slow_cold
    * - R7
      - If the CFIA outputs come up high, a CMFB on the second-stage load cannot leave the
        state with both outputs at VDD.

@@ -241,8 +241,8 @@ unless the sweep covers at least 30 points of the swing.
 Not yet run
 -----------
 
-The whole-circuit benches (modulator and testmode) were not run with these OTAs. ota1 and
-ota2 have 18 MOS more each (about 406 MOS in the whole circuit), and int1's phase and DAC
-gates load ph2, ph2b, dp, dpb, dn and dnb more than the clock generator's load estimates
-assume. The clkgen bench's fixed loads were not updated, and the CFIA benches still load
-the bias block's ota1 and ota2 outputs with the former 10 um IB diode.
+The whole-circuit benches (modulator and testmode) were not run with these OTAs and int1
+switches. ota1 and ota2 have 18 MOS more each, about 406 MOS in the whole circuit, so a
+whole-circuit clock will cost roughly 10% more. The clkgen bench was run at all four
+corners with int1's heavier gate loads (see the note on the clock generator). cfia_dc and
+startup were not run again after their stand-in for the OTAs' IB diode was changed.

@@ -244,5 +244,5 @@ Not yet run
 The whole-circuit benches (modulator and testmode) were not run with these OTAs and int1
 switches. ota1 and ota2 have 18 MOS more each, about 406 MOS in the whole circuit, so a
 whole-circuit clock will cost roughly 10% more. The clkgen bench was run at all four
-corners with int1's heavier gate loads (see the note on the clock generator). cfia_dc and
+corners with int1's heavier gate loads (Clock generator, section Results). cfia_dc and
 startup were not run again after their stand-in for the OTAs' IB diode was changed.

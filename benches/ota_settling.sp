@@ -7,11 +7,11 @@ ota_settling
 .param long=500n
 .param test_a={cycles * period}
 .param test_b={test_a + period / 2 + long}
-.param stop={test_b + period / 2 + long}
 .param step=0.36
 .csparam half={vdd / 2}
 .csparam test_a={test_a}
 .csparam test_b={test_b}
+.csparam run_stop={test_b + period / 2 + long}
 
 * tighten reltol, because at the default the run stopped with 'timestep too small' at a clock
 * edge at tt, slow_hot and fast_cold, and 0.1% is read from it
@@ -81,13 +81,12 @@ cw_quantizerb quantizerb 0 20f
 
 .control
 set num_threads=1
-let stop = test_b + 78.125e-9 + 500e-9
 set level = "$&half"
 set start_a = "$&test_a"
 set start_b = "$&test_b"
-tran 0.1n $&stop 0 1n
+tran 0.1n $&run_stop 0 1n
 let reached = time[length(time) - 1]
-if reached lt stop - 1e-12
+if reached lt run_stop - 1e-12
   echo "transient stopped at $&reached s, before its stop time: no figure printed"
 else
   let y1 = v(xmodulator.y1p) - v(xmodulator.y1n)

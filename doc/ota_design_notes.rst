@@ -111,6 +111,47 @@ The design targets are 66 dB (ota1) and 50 dB (ota2) over the swing, 65 deg for 
 margins in both phases, and about 150 uA and 80 uA at tt. All are met. ota1's gain at
 slow_hot has 1.0 dB of margin, and ota2's ph1 margin at slow_cold has 2.3 deg.
 
+Crossings
+---------
+
+Both loop benches were also run once outside signoff at five crossings of process,
+resistor corner, supply and temperature, from the benches' tt decks with the corner header
+replaced (ngspice 45, one thread). Every operating point held its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS, resistors, supply, temperature
+     - ota1 lowest gain (dB)
+     - ota1 pm / cm_pm (deg)
+     - ota2 lowest gain (dB)
+     - ota2 pm / cm_pm (deg)
+   * - ff, bcs, 1.08 V, 105 C
+     - 67.3
+     - 77.7 / 88.6
+     - 63.8
+     - 68.9 / 82.6
+   * - ff, wcs, 1.08 V, 105 C
+     - 68.8
+     - 78.3 / 86.4
+     - 66.8
+     - 69.5 / 79.9
+   * - ff, wcs, 1.32 V, -40 C
+     - 74.4
+     - 78.4 / 85.0
+     - 75.1
+     - 69.2 / 78.0
+   * - ss, bcs, 1.08 V, -40 C
+     - 73.3
+     - 77.5 / 84.2
+     - 73.9
+     - 68.9 / 78.5
+   * - ss, bcs, 1.08 V, 105 C
+     - 67.9
+     - 78.0 / 87.8
+     - 66.5
+     - 69.0 / 81.9
+
 Settling
 --------
 

@@ -1,7 +1,7 @@
 cfia_loop
 .include circuit/cfia.sp
 
-* the leaves of cfia are placed here, with its wire loads, so the loop can be broken at
+* the leaves of cfia are placed here, as in the parent, so the loop can be broken at
 * the outputs between cfia_amp and cfia_core; double injection (voltage then current)
 * gives the loop gain with both sides loaded as in place
 
@@ -30,12 +30,6 @@ vchopb chopb 0 0
 
 xcore vdd_chip vss_chip inp inn core_p core_n fbp fbn cms xp xn vbt chop chopb cfia_core
 xamp vdd_chip vss_chip xp xn amp_p amp_n cms vcm_lo ib_cfia vbt chop chopb cfia_amp
-cwop amp_p vss_chip 30f
-cwon amp_n vss_chip 30f
-cwxp xp vss_chip 20f
-cwxn xn vss_chip 20f
-cwcms cms vss_chip 10f
-cwvbt vbt vss_chip 20f
 
 * loop break, differential or common-mode injection set in .control
 vinj_p amp_p core_p dc 0 ac 0

@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools sim test pytest signoff logic layout clean
+.PHONY: all setup tools sim test pytest signoff logic layout crossings clean
 
 all: test
 
@@ -55,3 +55,14 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+CROSSINGS := ss_high_supply_cold ff_low_supply_hot tt_passives_high tt_passives_low
+CROSSING_BENCHES := startup cfia_loop ota1_loop ota2_loop clkgen testmux ota_settling
+
+crossings: setup layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep '^row' build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no row printed"; \
+	done; done

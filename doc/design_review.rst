@@ -51,7 +51,9 @@ into the plan, the run or test that covers it, and its status.
      - can block gain_mc
      - Large sinks, output linear over +-0.3 V, ripple and raw offset printed.
      - cfia_dc prints ripple_mv
-     - open, mismatch work
+     - ripple_mv 74 mV peak to peak at most over 40 samples at slow_cold (37 mV each
+       way), raw offset sigma 0.72 mV (cfia_dc, schematic core, 2026-12-23); the modulator
+       over mismatch samples is not run
    * - R6
      - TGs at int2's input see about 0.54 V, where their on-resistance rises steeply at
        slow_cold.
@@ -87,20 +89,24 @@ into the plan, the run or test that covers it, and its status.
      - blocks offset_mc
      - Cascodes of 80 um2 or more, folding nodes of 250 kOhm or more, chopped sinks and
        loads.
-     - none yet
-     - open, mismatch work
+     - cfia_dc over 40 samples at both slow corners; 1 mV in series with one booster gate
+       and with one cascode gate, in a copy (note CFIA design notes)
+     - met on the schematic core: offset sigma 7.1 uV at slow_hot and 4.1 uV at slow_cold,
+       every sample within 18 uV, after the boosters moved before CH_out (R29 to R35)
    * - R11
      - With the choppers static, .noise counts full flicker noise at 200 kHz.
      - blocks noise
      - Pair devices 260 um2 or more, sinks and loads 90 um2 or more.
-     - noise
-     - open, corner work
+     - noise (vn_nv, flicker_share)
+     - noise row met, 15.2 to 23.0 nV/rtHz; the 22 nV/rtHz aim at slow_hot is missed
+       (23.0, flicker share 0.20)
    * - R12
      - Gain error at natural sizes is about 1.1% sigma.
      - blocks gain_mc
      - Units 2 um wide, tails 60 um2 with four repeated instances.
-     - none yet
-     - open, mismatch work
+     - cfia_dc over 40 samples
+     - gain_mc met on the schematic core, 19.865 to 20.149; the split into resistors alone
+       and tails alone is not run
    * - R13
      - A clean CI run could exceed the time limit.
      - endangers CI
@@ -168,9 +174,10 @@ input bridge) was read against the whole plan. Findings continue the numbering.
    * - R19
      - CFIA loop gain 35 dB at slow_hot, gain 19.60 before mismatch.
      - blocks gain_mc
-     - Loop gain of 55 dB or more at every corner.
-     - cfia_loop (loop_gain_db), cfia_dc
-     - open, corner work: 34.6 dB and gain 19.557 at slow_hot
+     - Loop gain of 55 dB or more at every corner, read at 0 and +-0.3 V of output.
+     - cfia_loop (loop_gain_db, project row cfia_loop_gain), cfia_dc
+     - met at 0 V at every corner (59.2 dB or more) and at +-0.3 V except slow_hot at
+       -0.3 V, 49.0 dB after three attempts (note CFIA design notes)
    * - R20
      - cfia_dc read ripple and raw offset at half their value.
      - hides R5
@@ -189,7 +196,8 @@ input bridge) was read against the whole plan. Findings continue the numbering.
      - costs margin in mean and model_agree
      - Bandwidth of 3 MHz or more at slow_hot.
      - cfia_dc (gain, gain_sampled)
-     - open, corner work: gain_sampled 1.1 to 1.6% above gain
+     - open: gain_sampled 1.5% above gain at both slow corners, bandwidth 1.9 MHz at
+       slow_hot
    * - R23
      - The CFIA benches used an ideal 10 uA bias.
      - costs margin
@@ -231,3 +239,79 @@ input bridge) was read against the whole plan. Findings continue the numbering.
      - The wrapper reads its pins once after time zero.
      - digital_tb (rst_n low and test high from time zero), modulator
      - met
+
+Review of the cascode booster change
+------------------------------------
+
+Gain boosting of the CFIA's folding cascodes with the boosters moved before CH_out and a
+gate chopper (note CFIA design notes) changed cfia_amp beyond the plan, so it was read
+against the specification and the architecture alone, in one independent reading, with
+the reader's own decks of the first stage at ss and 1.08 V. The reading found no fault that
+blocks a row. Its decks read the sensitivities about 1.4 times higher than the project's
+benches, evenly, so its ratios were used rather than its absolute values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 12 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - R29
+     - The cascodes' threshold mismatch is not chopped: it stays an offset, divided by the
+       booster's loop gain (about 27 dB at slow_hot), about 1 uV sigma. CH_out's
+       on-resistance mismatch is suppressed the same way.
+     - minor
+     - The notes say divided by the booster's gain; no change to the design.
+     - 1 mV in series with one cascode gate in a copy: 2 uV at slow_hot
+     - met
+   * - R30
+     - Sensing the folding nodes puts CH_out's drop at the cascode current (about 11 mV
+       at 483 Ohm at slow_hot, up to 32 mV at slow_cold) across the cascode.
+     - costs margin
+     - CH_out widened from 4u to 12u.
+     - cfia_loop at +-0.3 V
+     - met: slow_hot at -0.3 V rose from 48.8 to 49.3 dB
+   * - R31
+     - The NMOS stack does not fit at slow_hot: sinks, switch and cascode need about 0.41 V
+       below a second-stage gate at 0.41 V, and the low output at 0.145 V puts the second
+       stage in triode.
+     - misses a design target, not a row
+     - None in this change; the second stage's input level would have to be set apart
+       from its output device.
+     - cfia_loop (project row cfia_loop_gain)
+     - open: 49.0 dB at slow_hot at -0.3 V after three attempts
+   * - R32
+     - CH_out's on-resistance is 450 to 615 Ohm at the folding level at the slow corners,
+       above the 200 Ohm budget.
+     - minor once the boosters hold the nodes
+     - Widened to 12u; its mismatch no longer reaches the offset (R29).
+     - cfia_dc over 40 samples
+     - met
+   * - R33
+     - No bench shows the boosters' own loops: the CFIA loop bench read 81 deg while 80u/5u
+       boosters oscillated. The reader's decks gave 74 deg at slow_hot and 83 deg at
+       slow_cold for 40u/2.5u boosters before CH_out, crossing near 10.5 MHz.
+     - costs margin
+     - A return ratio at each booster gate in both chopper states needs a break point
+       inside cfia_amp, which a bench cannot reach without a source in the block.
+     - cfia_dc transient at both slow corners settles without ringing after chopper
+       edges and int1's kicks
+     - open: no margin figure
+   * - R34
+     - The booster offset becomes a 200 kHz square wave at the CFIA output, which only the
+       window averages out; the wording said the CFIA removes it.
+     - minor
+     - Wording in the notes.
+     - cfia_dc ripple_mv
+     - met
+   * - R35
+     - CH_g adds 8 MOS, about 2 to 3% of a whole-circuit run.
+     - minor
+     - None needed.
+     - the timed whole-circuit runs
+     - met
+

@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools sim test pytest signoff logic layout crossings clean
+.PHONY: all setup tools sim test pytest signoff logic layout crossings mismatch clean
 
 all: test
 
@@ -66,3 +66,14 @@ crossings: setup layout
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep '^row' build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no row printed"; \
 	done; done
+
+MISMATCH_CORNERS := slow_cold slow_hot
+MISMATCH_POLARITIES ?= 1,-1
+
+mismatch: setup layout
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/taimag.toml modulator --corner $$corner --samples 8 --at polarity=$(MISMATCH_POLARITIES) \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+	  grep '^row' build/mismatch/$$corner.log || echo "modulator $$corner: no row printed"; \
+	done

@@ -77,6 +77,8 @@ else
   let cfia_cm_reset_mv = (abs(cfia_cm_high) + abs(cfia_cm_low) + abs(abs(cfia_cm_high) - abs(cfia_cm_low))) / 2 * 1e3
   print cfia_cm_reset_mv
 
+* write full precision, time points closer than 1 fs print equal otherwise
+  set numdgt=15
   set wr_singlescale
   set wr_vecnames
   wrdata modulator.data v(clk) v(bs) v(pol) v(xchip.ph2d)

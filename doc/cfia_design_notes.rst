@@ -74,30 +74,120 @@ Offset and gain over 40 mismatch samples
 ----------------------------------------
 
 Printed by `signoff sim signoff/taimag.toml cfia_dc --corner CORNER` (40 fixed seeds) on
-the schematic core at commit 6227e6c.
+2026-12-23, on the extracted core at commit 579162d, and on the schematic core at commit
+6227e6c for comparison. Ripple is the CFIA output's peak-to-peak square wave at the chopper
+frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, core
+     - offset (uV)
+     - gain
+     - gain at the end of ph1
+     - raw offset (mV)
+     - ripple (mV)
+   * - slow_cold, extracted
+     - -6.9 to 9.1, sigma 3.2
+     - 19.822 to 20.187
+     - 20.110 to 20.493
+     - -0.94 to 1.63, sigma 0.63
+     - 65.4 at most
+   * - slow_hot, extracted
+     - -14.2 to 12.0, sigma 5.8
+     - 19.835 to 20.136
+     - 20.150 to 20.465
+     - -0.93 to 1.45, sigma 0.56
+     - 57.9 at most
+   * - slow_cold, schematic
+     - -12.0 to 9.7, sigma 4.1
+     - 19.865 to 20.149
+     - 20.168 to 20.473
+     - -1.84 to 1.58, sigma 0.72
+     - 73.6 at most
+   * - slow_hot, schematic
+     - -18.0 to 14.8, sigma 7.1
+     - 19.865 to 20.126
+     - 20.201 to 20.466
+     - -1.64 to 1.57, sigma 0.67
+     - 65.5 at most
+
+Every sample holds offset_mc (60 uV) and gain_mc (19.6 to 20.4) on both cores. The ripple
+stays within +-60 mV of the output, 33 mV each way at most.
+
+The gain budget splits as follows, over the same 40 seeds on the schematic core, in copies
+of the project where every device but the named ones carries the kit's mm_ok=0 (run on
+2026-12-23 at commit 579162d, `signoff sim signoff/taimag.toml cfia_dc --corner CORNER
+--schematic`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - slow_cold gain, sigma
+     - slow_hot gain, sigma
+   * - the 40 Ru units alone
+     - 19.912 to 20.111, 0.051 (0.26%)
+     - 19.892 to 20.091, 0.051 (0.26%)
+   * - the 12 tail units alone
+     - 19.872 to 20.113, 0.053 (0.27%)
+     - 19.896 to 20.049, 0.033 (0.16%)
+   * - every device
+     - 19.866 to 20.161, 0.078 (0.39%)
+     - 19.870 to 20.132, 0.064 (0.32%)
+
+The two parts add as powers to within 5% of the whole (0.074 against 0.078 at slow_cold,
+0.061 against 0.064 at slow_hot), so the rest of the core adds little. The tails reach the
+gain through the ratio of the pairs' transconductances.
+
+A bench-only 1 mV source in series with one gate, in copies of cfia_dc at slow_hot with
+the choppers running (schematic core, commit 6227e6c), moved the input offset by 2.0 uV at
+an NMOS folding cascode, -0.05 uV at a booster (2.3 mV of added ripple) and 7.8 uV at a
+PMOS load cascode, each within the 20 uV of the review's finding R10.
+
+The gain at the end of ph1 lies 1.5% above the averaged gain: int1's kick at the start of
+ph1 leaves an overshoot that has not decayed when ph1 ends (closed-loop bandwidth 1.9 MHz
+at slow_hot against 3 MHz).
+
+Booster loops
+-------------
+
+Each booster closes a local loop: folding node, booster, gate chopper, cascode gate,
+cascode source, output chopper and back to the folding node. No bench reaches it, because
+the break point lies inside cfia_amp. It was read in a copy of the project on 2026-12-23:
+in cfia_amp, xmgp's gate was moved from XP to a new node with a zero-volt source from XP
+and a current source into it, and the copy of cfia_loop ran double injection (voltage,
+then current) at that gate with the choppers static in each state, the output at 0 and
+held at +-0.3 V, through `signoff sim signoff/taimag.toml cfia_loop --corner CORNER
+--schematic`. The return ratio includes every loop through that gate.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - offset (uV)
-     - gain
-     - gain at the end of ph1
-     - raw offset (mV)
+     - gain at 1 kHz (dB)
+     - crossing (MHz)
+     - worst margin (deg)
+   * - tt
+     - 28.5 to 30.3
+     - 7.9 to 19.3
+     - 75.6
    * - slow_cold
-     - -12.0 to 9.7, sigma 4.1
-     - 19.865 to 20.149
-     - 20.168 to 20.473
-     - -1.84 to 1.58, sigma 0.72
+     - 31.4 to 33.0
+     - 8.7 to 17.9
+     - 68.9
    * - slow_hot
-     - -18.0 to 14.8, sigma 7.1
-     - 19.865 to 20.126
-     - 20.201 to 20.466
-     - -1.64 to 1.57, sigma 0.67
+     - 27.1 to 27.9
+     - 8.2 to 14.8
+     - 76.0
+   * - fast_cold
+     - 28.6 to 32.2
+     - 5.4 to 23.1
+     - 77.9
 
-The gain at the end of ph1 lies 1.5% above the averaged gain: int1's kick at the start of
-ph1 leaves an overshoot that has not decayed when ph1 ends (closed-loop bandwidth 1.9 MHz
-at slow_hot against 3 MHz).
+Both chopper states read the same figures with the output levels swapped, as the
+choppers exchange the two sides. The worst margin is at -0.3 V in chopper state 1, where
+the loop crosses highest.
 
 Failures and fixes
 ------------------

@@ -51,9 +51,9 @@ into the plan, the run or test that covers it, and its status.
      - can block gain_mc
      - Large sinks, output linear over +-0.3 V, ripple and raw offset printed.
      - cfia_dc prints ripple_mv
-     - ripple_mv 74 mV peak to peak at most over 40 samples at slow_cold (37 mV each
-       way), raw offset sigma 0.72 mV (cfia_dc, schematic core, 2026-12-23); the modulator
-       over mismatch samples is not run
+     - ripple_mv 65.4 mV peak to peak at most over 40 samples at slow_cold (33 mV each
+       way), raw offset sigma 0.63 mV (cfia_dc, extracted core, 2026-12-23); the modulator
+       over mismatch samples (make mismatch) is not run yet
    * - R6
      - TGs at int2's input see about 0.54 V, where their on-resistance rises steeply at
        slow_cold.
@@ -82,7 +82,8 @@ into the plan, the run or test that covers it, and its status.
      - costs margin
      - Core current at least 7 uA at every corner.
      - startup at every corner
-     - met at the four corners, 7.58 uA at slow_cold; the crossings are not run
+     - met at the four corners, 7.58 uA at slow_cold, and at the four crossings, 8.47 uA
+       or more (note Crossings of the corners)
    * - R10
      - A folding cascode's threshold error is divided only by about 50, so cascode
        mismatch reaches the input offset.
@@ -91,8 +92,9 @@ into the plan, the run or test that covers it, and its status.
        loads.
      - cfia_dc over 40 samples at both slow corners; 1 mV in series with one booster gate
        and with one cascode gate, in a copy (note CFIA design notes)
-     - met on the schematic core: offset sigma 7.1 uV at slow_hot and 4.1 uV at slow_cold,
-       every sample within 18 uV, after the boosters moved before CH_out (R29 to R35)
+     - met on the extracted core: offset sigma 5.8 uV at slow_hot and 3.2 uV at slow_cold,
+       every sample within 15 uV; 1 mV at a cascode gate moves the offset by 7.8 uV at most
+       (note CFIA design notes)
    * - R11
      - With the choppers static, .noise counts full flicker noise at 200 kHz.
      - blocks noise
@@ -105,8 +107,9 @@ into the plan, the run or test that covers it, and its status.
      - blocks gain_mc
      - Units 2 um wide, tails 60 um2 with four repeated instances.
      - cfia_dc over 40 samples
-     - gain_mc met on the schematic core, 19.865 to 20.149; the split into resistors alone
-       and tails alone is not run
+     - gain_mc met on the extracted core, 19.822 to 20.187; split on the schematic core:
+       sigma 0.26% resistors alone, 0.16 to 0.27% tails alone, 0.32 to 0.39% all (note CFIA
+       design notes)
    * - R13
      - A clean CI run could exceed the time limit.
      - endangers CI
@@ -296,11 +299,11 @@ benches, evenly, so its ratios were used rather than its absolute values.
        boosters oscillated. The reader's decks gave 74 deg at slow_hot and 83 deg at
        slow_cold for 40u/2.5u boosters before CH_out, crossing near 10.5 MHz.
      - costs margin
-     - A return ratio at each booster gate in both chopper states needs a break point
-       inside cfia_amp, which a bench cannot reach without a source in the block.
-     - cfia_dc transient at both slow corners settles without ringing after chopper
-       edges and int1's kicks
-     - open: no margin figure
+     - A return ratio at a booster gate in both chopper states, read in a copy of
+       cfia_amp with a break source at the gate (note CFIA design notes).
+     - the copy's loop deck at the four corners, output at 0 and +-0.3 V
+     - met: 68.9 deg or more, worst at slow_cold and -0.3 V; 27 to 33 dB at 1 kHz,
+       crossing 5.4 to 23 MHz (schematic)
    * - R34
      - The booster offset becomes a 200 kHz square wave at the CFIA output, which only the
        window averages out; the wording said the CFIA removes it.

@@ -109,3 +109,26 @@ A fix that removes the stop has to restart a rejected step from the last accepte
 solution, or give the compiled models Newton voltage limiting; both lie in the simulator
 and the model compilation (the kit's PSP103 Verilog-A source calls no $limit). Until then the rows that a
 stopped run voids stay pending with this reason.
+
+With the drawn core
+-------------------
+
+Once the benches simulated the extracted cfia_core (104 MOS and 489 capacitors in place
+of the schematic), the stops moved again. In the runs of 2026-12-23 at commit 579162d
+(`signoff sim signoff/taimag.toml modulator --corner CORNER --at polarity=P` and the same
+for testmode, one run a core), all eight modulator runs ended at their stop time, and the
+slow_cold testmode run stopped at 25.0004 us, 0.4 ns after a clock edge, like the stops
+above. The three other testmode runs finished. test_short and test_step stay pending at
+slow_cold with this reason.
+
+Repeated time point
+-------------------
+
+The tt run at +9 mV finished, but the bitstream reader refused its record: two rows at
+24.53225 us, at a chopper edge, printed the same time with
+slightly different node voltages. Either the two points lie closer than the 1 fs that the
+record's 11 digits resolve, or ngspice accepted two points at one time; which of the two
+was not traced. The modulator bench now writes the record with 16 digits, and the reader keeps the
+later of two rows at one time and still refuses a time that goes back (tests
+test_repeated_time_keeps_later_point and test_time_going_back). The record of that run,
+read again with the changed reader, gives a mean of 0.50460, +0.460 %FS.

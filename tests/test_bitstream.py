@@ -84,6 +84,28 @@ def test_garbled_record(tmp_path):
         bitstream.measure(str(path))
 
 
+def test_repeated_time_keeps_later_point(tmp_path):
+    path = write_record(tmp_path / "run.data", quarter_pattern(320))
+    text = path.read_text().splitlines()
+    time, clock, level = text[1000].split()[:3]
+    text.insert(1000, " ".join([time, "9", "9", "1.0", "9"]))
+    path.write_text("\n".join(text) + "\n")
+    record = bitstream.read_record(str(path))
+    index = numpy.nonzero(record["time"] == float(time))[0]
+    assert len(index) == 1
+    assert record["v(clk)"][index[0]] == float(clock) and record["v(bs)"][index[0]] == float(level)
+    assert bitstream.measure(str(path)) == bitstream.measure(str(write_record(tmp_path / "clean.data", quarter_pattern(320))))
+
+
+def test_time_going_back(tmp_path):
+    path = write_record(tmp_path / "run.data", quarter_pattern(320))
+    text = path.read_text().splitlines()
+    text[1000], text[1001] = text[1001], text[1000]
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.measure(str(path))
+
+
 def test_truncated_record(tmp_path):
     path = write_record(tmp_path / "run.data", quarter_pattern(200))
     with pytest.raises(bitstream.BitstreamError):

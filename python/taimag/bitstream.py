@@ -30,8 +30,11 @@ def read_record(path):
         raise BitstreamError(f"{path}: ragged rows")
     if not numpy.all(numpy.isfinite(table)):
         raise BitstreamError(f"{path}: value that is not finite")
-    if numpy.any(numpy.diff(table[:, names.index("time")]) <= 0):
-        raise BitstreamError(f"{path}: time does not increase")
+    step = numpy.diff(table[:, names.index("time")])
+    if numpy.any(step < 0):
+        raise BitstreamError(f"{path}: time goes back")
+# keep the later of two points at one time, ngspice solves again after a digital event
+    table = table[numpy.append(step > 0, True)]
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

@@ -21,39 +21,46 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
 
 ## Results
 
-The figures are from the schematic (the drawn CFIA core is not yet simulated here), from
-one clean sign-off run: `.ci/run` on a clean clone, which ends in
-`signoff run signoff/taimag.toml`, on 2026-12-23. Rows not met, and every part still to be built, are listed in signoff/pending
-with their reasons. 'stopped' marks a run that ended with 'timestep too small' before its
-stop time (see the note Transient stops); the rows that it feeds are pending.
+The figures are from runs of 2026-12-23 at commit 579162d, with the drawn CFIA core
+extracted in every bench that holds it: `signoff sim signoff/taimag.toml BENCH --corner
+CORNER`, one run a core (the modulator at each polarity, testmode, cfia_dc over its 40
+fixed seeds, and the shorter benches). The tt run at +9 mV is read from its record by the
+bitstream reader of the next commit (note Transient stops, Repeated time point). Rows not
+met, and every part still to be built, are listed in signoff/pending with their reasons.
+'stopped' marks a run that ended with 'timestep too small' before its stop time; the rows
+that it feeds are pending.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | -0.024 / +0.012 | +0.339 / stopped | -0.533 / +0.509 | -0.036 / +0.061 | modulator |
-| power (mW) | 1.1 at tt | 0.714 | | | | modulator |
-| noise (nV/rtHz, estimate from .noise) | 30 | 18.8 | 18.1 | 23.1 | 15.2 | noise |
-| cfia_pm / cfia_cm_pm (deg) | 55 | 82.4 / 66.2 | 83.3 / 68.3 | 83.4 / 64.1 | 81.5 / 66.3 | cfia_loop |
-| ota1_pm / ota1_cm_pm (deg) | 60 | 75.4 / 80.0 | 74.1 / 81.6 | 75.2 / 79.8 | 74.4 / 80.3 | ota1_loop |
-| ota2_pm / ota2_cm_pm (deg) | 60 | 71.9 / 82.2 | 70.3 / 83.7 | 72.9 / 82.6 | 70.6 / 82.3 | ota2_loop |
+| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | +0.460 / -0.436 | +0.557 / -0.569 | +0.642 / -0.654 | +0.291 / -0.279 | modulator |
+| power (mW) | 1.1 at tt | 0.717 | | | | modulator |
+| noise (nV/rtHz, estimate from .noise) | 30 | 18.7 | 18.2 | 23.0 | 15.2 | noise |
+| cfia_pm / cfia_cm_pm (deg) | 55 | 80.7 / 67.0 | 81.9 / 69.1 | 81.1 / 64.7 | 77.8 / 64.6 | cfia_loop |
+| ota1_pm / ota1_cm_pm (deg) | 60 | 78.5 / 86.1 | 76.6 / 84.6 | 79.1 / 85.5 | 77.6 / 87.0 | ota1_loop |
+| ota2_pm / ota2_cm_pm (deg) | 60 | 69.3 / 79.5 | 67.3 / 78.1 | 70.9 / 79.6 | 68.2 / 80.0 | ota2_loop |
 | startup, core current (uA) | 5 | 12.3 | 7.6 | 13.3 | 11.5 | startup |
-| test_short / test_step (ones in 256) | 128 / 160, +-5 | 128 / 160 | stopped | 128 / 159 | 128 / 161 | testmode |
-| offset_mc (uV, 40 samples) | 60 | | 1 of 40 outside | 6 of 40 outside, worst -88.8 | | cfia_dc |
-| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | met | 27 of 40 outside, worst 19.418 | | cfia_dc |
+| test_short / test_step (ones in 256) | 128 / 160, +-5 | 128 / 161 | stopped | 128 / 161 | 128 / 160 | testmode |
+| offset_mc (uV, 40 samples) | 60 | | -6.9 to 9.1 | -14.2 to 12.0 | | cfia_dc |
+| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | 19.822 to 20.187 | 19.835 to 20.136 | | cfia_dc |
 
-The project's own rows, which guard findings of the design review:
+The project's own rows, which guard findings of the design review and the architecture's
+budgets:
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| clock_gap (ns) | 2 | 2.95 | 4.31 | 3.92 | 2.22 | clkgen |
+| clock_gap (ns) | 2 | 2.94 | 4.23 | 3.91 | 2.22 | clkgen |
 | test_step_level (mV) | 4.365 to 4.635 | 4.495 | 4.489 | 4.450 | 4.545 | testmux |
-| chopper_period (clocks) | 32 | 32.0 | 32.0 / stopped | 32.0 | 32.0 | modulator |
-| cfia_reset_common_mode (mV) | 50 | 23.8 | 26.1 / stopped | 12.8 | 28.9 | modulator |
+| chopper_period (clocks) | 32 | 32.0 | 32.0 | 32.0 | 32.0 | modulator |
+| cfia_reset_common_mode (mV, worse polarity) | 50 | 39.3 | 42.3 | 32.7 | 37.6 | modulator |
+| cfia_loop_gain (dB) | 55 | 57.2 | 61.5 | 49.0 | 56.3 | cfia_loop |
+| ota1_dc_gain / ota2_dc_gain (dB) | 66 / 50 | 71.6 / 72.1 | 73.0 / 73.9 | 67.0 / 65.0 | 74.2 / 74.9 | ota1_loop, ota2_loop |
+| ota1_settling / ota2_settling / int2_sampling (%) | 0.1 / 1 / 1 | | 0.033 / 0.0005 / 0.003 | | | ota_settling |
 
-A whole-circuit clock costs about 4.1 s of one core at tt (the timed 64-clock run in the
-note Simulation time), and the clean run took 68 minutes of wall time on 8 cores. The
-model, the logic's sign-off benches and flow and the planted faults in circuits and logic are
-not built. The drawn CFIA core passes DRC and LVS in its own configuration, but the rows
-above do not yet simulate its extracted netlist.
+The same short benches at four crossings outside the locked corners are in the note
+Crossings of the corners. The drawn CFIA core passes DRC and LVS in its own configuration
+(signoff/cfia_core.toml). A whole-circuit clock costs about 4.1 s of one core at tt (the
+timed 64-clock run in the note Simulation time). The model, the logic's sign-off benches
+and flow, and the planted faults in the model's circuit and in the logic are not built.
 
 ## Use
 
@@ -62,6 +69,8 @@ above do not yet simulate its extracted netlist.
 | `make sim` | the whole circuit at the typical corner, at +9 and -9 mV, printing both bitstream means |
 | `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script (see the note Drawn CFIA core) |
 | `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
+| `make crossings` | the short benches at four crossings outside the locked corners, logs in build/crossings/ (note Crossings of the corners) |
+| `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ |
 | `make logic` | the digital top's self-checking Icarus testbench (divider and controller) |
 
 Each target sets up what it needs: a Python virtual environment in build/ with the

@@ -116,7 +116,8 @@ into the plan, the run or test that covers it, and its status.
      - Polarity is a row condition, faults aim at short rows, a whole-circuit clock is held
        to 1.5 s of one core.
      - timed 64-clock run, CI wall time
-     - open: the clean sign-off run took 64 minutes on 8 cores, with no planted fault yet
+     - open: the clean run of commit abb3053 took 89 minutes on 8 cores with the extracted
+       core and one planted fault, over the 60 minutes aimed at
    * - R14
      - int1's sampling kick leaves a gain error at the end of ph1 that an averaged gain
        cannot see.

@@ -107,3 +107,10 @@ finished modulator runs 1161 to 1284 s each. The whole run took 68 minutes of wa
 (4094 s in the spec check); an earlier clean run the same day, before the benches stopped
 printing figures from stopped runs, took 64 minutes. Both are over the 30-minute aim of the
 specification and within the 120-minute limit of CI.
+
+With the drawn core extracted (104 MOS and 489 capacitors in place of the schematic core)
+and the bias start-up fault planted, the clean run of commit abb3053 (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-23) took 89 minutes of wall time (5319 s): 4480 s in the
+spec check and 820 s for the planted fault. The finished testmode runs took 2395 to 2611 s
+of transient analysis each, the modulator runs 1337 to 1473 s. It is within the 120-minute
+limit of CI and over the 60 minutes aimed at.

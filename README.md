@@ -24,8 +24,9 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
 The figures are from runs of 2026-12-23 at commit 579162d, with the drawn CFIA core
 extracted in every bench that holds it: `signoff sim signoff/taimag.toml BENCH --corner
 CORNER`, one run a core (the modulator at each polarity, testmode, cfia_dc over its 40
-fixed seeds, and the shorter benches). The tt run at +9 mV is read from its record by the
-bitstream reader of the next commit (note Transient stops, Repeated time point). Rows not
+fixed seeds, and the shorter benches). The clean CI run of commit abb3053 (`.ci/run` on a clean
+clone, SIGNOFF OPEN, 89 minutes on 8 cores) printed the same figures for every row that it
+judged. Rows not
 met, and every part still to be built, are listed in signoff/pending with their reasons.
 'stopped' marks a run that ended with 'timestep too small' before its stop time; the rows
 that it feeds are pending.

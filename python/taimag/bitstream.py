@@ -33,7 +33,7 @@ def read_record(path):
     step = numpy.diff(table[:, names.index("time")])
     if numpy.any(step < 0):
         raise BitstreamError(f"{path}: time goes back")
-# keep the later of two points at one time, ngspice solves again after a digital event
+    # keep the later of two rows printed at one time, a record can hold both
     table = table[numpy.append(step > 0, True)]
     return {name: table[:, index] for index, name in enumerate(names)}
 

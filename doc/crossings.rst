@@ -2,8 +2,11 @@ Crossings of the corners
 ========================
 
 The locked corners pair slow devices with low supply and fast devices with high supply.
-Each block's shortest bench also ran at four crossings that the lock does not hold, with
-the rows and design targets of the sign-off configuration copied into sweeps/crossings.toml:
+Each block's shortest bench also ran at four crossings that the lock does not hold. The
+crossings' configuration, sweeps/crossings.toml, holds the locked rows of those benches, the
+clock gap and test step rows and the two settling targets; the other figures in the table
+below (loop and DC gains, int2 sampling, the start-up common-mode error) are read from what
+the benches print, against the targets of the sign-off configuration:
 
 .. list-table::
    :header-rows: 1

@@ -94,7 +94,7 @@ into the plan, the run or test that covers it, and its status.
        and with one cascode gate, in a copy (note CFIA design notes)
      - met on the extracted core: offset sigma 5.8 uV at slow_hot and 3.2 uV at slow_cold,
        every sample within 15 uV; 1 mV at a cascode gate moves the offset by 7.8 uV at most
-       (note CFIA design notes)
+       (schematic core, note CFIA design notes)
    * - R11
      - With the choppers static, .noise counts full flicker noise at 200 kHz.
      - blocks noise

@@ -112,5 +112,6 @@ With the drawn core extracted (104 MOS and 489 capacitors in place of the schema
 and the bias start-up fault planted, the clean run of commit abb3053 (`.ci/run` on a clean
 clone with an empty HOME, 2026-12-23) took 89 minutes of wall time (5319 s): 4480 s in the
 spec check and 820 s for the planted fault. The finished testmode runs took 2395 to 2611 s
-of transient analysis each, the modulator runs 1337 to 1473 s. It is within the 120-minute
+of transient analysis each, the modulator runs 1337 to 1473 s, 4.0 to 4.4 s a running
+clock for both (333 clocks a modulator run, about 588 a testmode run). It is within the 120-minute
 limit of CI and over the 60 minutes aimed at.

@@ -64,6 +64,13 @@ if op_ok
   let white = power[1] - flicker / 800e3
   let flicker_share = (flicker / 200e3) / (white + flicker / 200e3)
   print flicker_share
+
+  * density curve for the datasheet
+  noise v(outp, outn) vsignal dec 10 1k 10meg
+  setplot noise5
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.data inoise_spectrum
 else
   echo "operating point out of its window, no noise figure"
 end

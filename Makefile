@@ -1,8 +1,9 @@
 PYTHON ?= python3
 VENV := build/venv
-TOOLS := ngspice iverilog vvp signoff patch klayout
+TOOLS := ngspice iverilog vvp signoff patch klayout openroad yosys
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
+export FLOW_HOME ?= /opt/orfs/flow
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all setup tools sim test pytest signoff logic layout crossings mismatch clean
@@ -13,6 +14,7 @@ tools:
 	@for tool in $(TOOLS) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
 
 $(VENV)/ready: python/requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,8 +38,9 @@ pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 logic: setup
-	iverilog -g2012 -s digital_tb -o build/digital_tb.vvp tb/digital_tb.sv tb/digital_cosim.sv $(RTL)
-	vvp -n build/digital_tb.vvp
+	sh tb/logic_bench.sh > build/logic_bench.log
+	@cat build/logic_bench.log
+	@grep -qx 'failures = 0' build/logic_bench.log && grep -qx 'unknown_outputs = 0' build/logic_bench.log
 
 build/layout/cfia_core.gds: layout/cfia_core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cfia_core.py
@@ -69,11 +72,12 @@ crossings: setup layout
 
 MISMATCH_CORNERS := slow_cold slow_hot
 MISMATCH_POLARITIES ?= 1,-1
+MISMATCH_JOBS ?= 8
 
 mismatch: setup layout
 	@mkdir -p build/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim signoff/taimag.toml modulator --corner $$corner --samples 8 --at polarity=$(MISMATCH_POLARITIES) \
+	  signoff sim signoff/taimag.toml modulator --corner $$corner --samples 8 --at polarity=$(MISMATCH_POLARITIES) -j $(MISMATCH_JOBS) \
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
 	  grep '^row' build/mismatch/$$corner.log || echo "modulator $$corner: no row printed"; \
 	done

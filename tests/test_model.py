@@ -64,6 +64,15 @@ def test_comparator_offset_is_held_by_the_loop():
     assert model.dc_mean(ideal(comparator_offset=-0.1), -3.7e-3) == pytest.approx(-0.20556, abs=0.002)
 
 
+def test_comparator_hysteresis_delays_changes_but_keeps_the_mean():
+    inputs = numpy.full(64 + 256, 9e-3)
+    plain = model.simulate(model.Parameters(), inputs, noise=False)
+    held = model.simulate(model.Parameters(comparator_hysteresis=16e-3), inputs, noise=False)
+    assert numpy.count_nonzero(plain != held) > 10
+    assert numpy.count_nonzero(numpy.diff(held)) < numpy.count_nonzero(numpy.diff(plain))
+    assert abs(model.dc_mean(model.Parameters(comparator_hysteresis=16e-3), 9e-3) - 0.5) < 0.01
+
+
 def test_chopper_ripple_square_wave():
     # no signal, ripple of 90 mV is x = +-0.25 for 16 clocks each
     bits = model.simulate(ideal(ripple=0.09), numpy.zeros(64 + 256), noise=False)

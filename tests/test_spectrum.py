@@ -105,3 +105,18 @@ def test_signal_lobe_on_dc_or_band_edge_fails():
 def test_band_beyond_half_clock_fails():
     with pytest.raises(spectrum.SpectrumError, match="half the clock"):
         spectrum.sndr_db(bitstream(), CLOCK, 0.6 * CLOCK, 51 * BIN)
+
+
+def test_power_dbfs_reads_a_square_wave_fundamental():
+    length = 16384
+    cycles = 13
+    n = numpy.arange(length)
+    square = numpy.where(numpy.sin(2 * numpy.pi * cycles * (n + 0.5) / length) >= 0, 1.0, -1.0)
+    frequency, power = spectrum.power_dbfs(square, CLOCK)
+
+    # the fundamental of a +-1 square wave is 4/pi
+    assert abs(power[cycles] - 20 * numpy.log10(4 / numpy.pi)) < 0.05
+    assert abs(power[cycles + 1] - power[cycles]) > 3
+    assert frequency[cycles] == pytest.approx(cycles * CLOCK / length)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.power_dbfs(square * 0.5, CLOCK)

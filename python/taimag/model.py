@@ -21,6 +21,7 @@ class Parameters:
     ota1_gain: float = 1e6
     ota2_gain: float = 1e6
     comparator_offset: float = 0.0
+    comparator_hysteresis: float = 0.0
     temperature: float = 300.0
     int1_input_capacitance: float = 0.5e-12
     int1_dac_capacitance: float = 0.5e-12
@@ -64,6 +65,7 @@ def simulate(parameters, inputs, seed=0, noise=True):
     leak2, a2, b2 = integrator(p.int2_input_capacitance, p.int2_dac_capacitance,
                                p.int2_integrating_capacitance, p.ota2_gain)
     offset = p.comparator_offset / p.reference
+    hysteresis = p.comparator_hysteresis / p.reference
 
     # noise sources
     generator = numpy.random.default_rng(seed)
@@ -86,9 +88,11 @@ def simulate(parameters, inputs, seed=0, noise=True):
     # index plain lists, numpy scalars one at a time are several times slower
     x, e1, d1, e2, d2 = x.tolist(), e1.tolist(), d1.tolist(), e2.tolist(), d2.tolist()
     bits = numpy.empty(clocks)
+    # the latch holds its last decision, so the threshold moves half the hysteresis against a change
     y1 = y2 = 0.0
+    v = 1.0
     for k in range(clocks):
-        v = 1.0 if y2 + offset >= 0.0 else -1.0
+        v = 1.0 if y2 + offset + hysteresis / 2.0 * v >= 0.0 else -1.0
         y1, y2 = (leak1 * y1 + a1 * (x[k] + e1[k]) - b1 * (v + d1[k]),
                   leak2 * y2 + a2 * (y1 + e2[k]) - b2 * (v + d2[k]))
         bits[k] = v
@@ -100,7 +104,7 @@ def dc_mean(parameters, volts, settle=64, seed=0, noise=False):
     return triangular_mean(simulate(parameters, inputs, seed=seed, noise=noise))
 
 
-def sndr(parameters, amplitude=9e-3, band=25e3, clocks=65536, seed=0):
+def sine_bits(parameters, amplitude=9e-3, clocks=65536, seed=0):
     # odd whole number of cycles in the record, near 5 kHz
     cycles = 2 * round((SINE_FREQUENCY * clocks / parameters.clock - 1.0) / 2.0) + 1
     frequency = cycles * parameters.clock / clocks
@@ -108,7 +112,12 @@ def sndr(parameters, amplitude=9e-3, band=25e3, clocks=65536, seed=0):
     n = numpy.arange(SINE_SETTLE + clocks)
     inputs = amplitude * numpy.sin(2.0 * numpy.pi * frequency * n / parameters.clock)
     bits = simulate(parameters, inputs, seed=seed, noise=True)
-    return spectrum.sndr_db(bits[SINE_SETTLE:], parameters.clock, band, frequency)
+    return bits[SINE_SETTLE:], frequency
+
+
+def sndr(parameters, amplitude=9e-3, band=25e3, clocks=65536, seed=0):
+    bits, frequency = sine_bits(parameters, amplitude, clocks, seed)
+    return spectrum.sndr_db(bits, parameters.clock, band, frequency)
 
 
 def main():

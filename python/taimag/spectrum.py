@@ -53,3 +53,15 @@ def sndr_db(bits, clock, band, frequency, bitstream=True):
     if noise <= 0.0:
         raise SpectrumError("no noise or distortion in the band")
     return float(10.0 * numpy.log10(signal / noise))
+
+
+def power_dbfs(bits, clock):
+    record = numpy.asarray(bits, dtype=float)
+    check_record(record, True)
+
+    # a coherent full-scale sine reads 0 dBFS in its peak bin
+    window = windows.blackmanharris(len(record), sym=False)
+    power = numpy.abs(numpy.fft.rfft(record * window)) ** 2
+    full_scale = (numpy.sum(window) / 2) ** 2
+    frequency = numpy.arange(len(power)) * clock / len(record)
+    return frequency, 10.0 * numpy.log10(numpy.maximum(power, 1e-30) / full_scale)

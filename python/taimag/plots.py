@@ -1,0 +1,142 @@
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+SIZE = (5.0, 3.2)
+RESOLUTION = 100
+FULL_SCALE_MV = 18
+PLOTTED_MV = 15
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_columns(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 2:
+        raise PlotError(f"{path}: no data")
+    names = rows[0]
+    try:
+        values = [[float(value) for value in row] for row in rows[1:]]
+    except ValueError as error:
+        raise PlotError(f"{path}: unreadable value ({error})")
+    if any(len(row) != len(names) for row in values):
+        raise PlotError(f"{path}: ragged rows")
+    return {name: [row[index] for row in values] for index, name in enumerate(names)}
+
+
+def read_values(run):
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as handle:
+        return [(row["row"], row["where"], float(row["value"])) for row in csv.DictReader(handle)]
+
+
+def figure_of(values, row, where):
+    found = [value for name, place, value in values if name == row and place == where]
+    if len(found) != 1:
+        raise PlotError(f"row {row} at {where}: {len(found)} values in the run")
+    return found[0]
+
+
+def save(figure, folder, name):
+    path = os.path.join(folder, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=RESOLUTION)
+    pyplot.close(figure)
+    print(f"wrote {path}")
+
+
+def noise_density(run, folder):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = read_columns(os.path.join(run, "spec", "noise", corner, "noise_density.data"))
+        axes.loglog(data["frequency"], [value * 1e9 for value in data["inoise_spectrum"]], label=corner)
+    axes.axvspan(175e3, 225e3, color="0.85")
+    axes.axhline(30, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("CFIA input-referred noise, choppers static")
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, folder, "noise_density.png")
+
+
+def model_spectrum(run, folder):
+    data = read_columns(os.path.join(run, "spec", "model", "slow_hot", "model_spectrum.data"))
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    axes.semilogx(data["frequency"], data["power_dbfs"], linewidth=0.5)
+    axes.axvline(25e3, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS per bin)")
+    axes.set_title("model bitstream at -6 dBFS, slow_hot")
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, folder, "model_spectrum.png")
+
+
+def mean_input(run, folder):
+    values = read_values(run)
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in ("tt", "slow_hot"):
+        data = read_columns(os.path.join(run, "spec", "model", corner, "model_transfer.data"))
+        pairs = [(x, 100 * (y - x / FULL_SCALE_MV)) for x, y in zip(data["input_mv"], data["mean"])
+                 if abs(x) <= PLOTTED_MV]
+        axes.plot([x for x, _ in pairs], [y for _, y in pairs], label=f"model, {corner}")
+    for corner in CORNERS:
+        errors = [figure_of(values, "mean", f"{corner} polarity={polarity}") for polarity in (1, -1)]
+        axes.plot([9, -9], errors, "o", markersize=4, label=f"transistors, {corner}")
+    axes.axhspan(-3, 3, color="0.9", zorder=0)
+    axes.set_xlabel("bridge output (mV)")
+    axes.set_ylabel("mean error (%FS)")
+    axes.set_title("bitstream mean error against input")
+    axes.legend(fontsize=6)
+    axes.grid(True, linewidth=0.3)
+    save(figure, folder, "mean_input.png")
+
+
+def test_counts(run, folder):
+    values = read_values(run)
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for offset, (row, target) in enumerate((("test_short", 128), ("test_step", 160))):
+        counts = []
+        for corner in CORNERS:
+            found = [value for name, place, value in values if name == row and place == corner]
+            counts.append(found[0] if found else float("nan"))
+        positions = [index + 0.2 * (2 * offset - 1) for index in range(len(CORNERS))]
+        axes.bar(positions, counts, width=0.4, label=row)
+        axes.axhspan(target - 5, target + 5, color="0.85", zorder=0)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylim(100, 180)
+    axes.set_ylabel("ones in 256 clocks")
+    axes.set_title("production test counts (no bar: no count)")
+    axes.legend(fontsize=7)
+    save(figure, folder, "test_counts.png")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python -m taimag.plots RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+        return 2
+    run, folder = arguments
+    try:
+        for plot in (noise_density, model_spectrum, mean_input, test_counts):
+            plot(run, folder)
+    except PlotError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -11,7 +11,7 @@ class BitstreamError(Exception):
     pass
 
 
-def read_record(path):
+def read_table(path):
     if not os.path.isfile(path):
         raise BitstreamError(f"{path}: no such record")
     with open(path) as handle:
@@ -19,9 +19,6 @@ def read_record(path):
     if len(lines) < 2:
         raise BitstreamError(f"{path}: empty record")
     names = [name.lower() for name in lines[0]]
-    for needed in ("time", "v(clk)", "v(bs)", "v(pol)", PHASE):
-        if needed not in names:
-            raise BitstreamError(f"{path}: no column {needed}")
     try:
         table = numpy.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError as error:
@@ -30,6 +27,14 @@ def read_record(path):
         raise BitstreamError(f"{path}: ragged rows")
     if not numpy.all(numpy.isfinite(table)):
         raise BitstreamError(f"{path}: value that is not finite")
+    return names, table
+
+
+def read_record(path):
+    names, table = read_table(path)
+    for needed in ("time", "v(clk)", "v(bs)", "v(pol)", PHASE):
+        if needed not in names:
+            raise BitstreamError(f"{path}: no column {needed}")
     step = numpy.diff(table[:, names.index("time")])
     if numpy.any(step < 0):
         raise BitstreamError(f"{path}: time goes back")

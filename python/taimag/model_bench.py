@@ -56,15 +56,18 @@ def environment(name):
     return value
 
 
-def number(name):
-    text = environment(name)
+def finite(text, what):
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_{name} is {text!r}, not a number")
+        raise BenchError(f"{what} = {text!r}, not a number")
     if not math.isfinite(value):
-        raise BenchError(f"SIGNOFF_{name} is not finite")
+        raise BenchError(f"{what} = {text}, not finite")
     return value
+
+
+def number(name):
+    return finite(environment(name), f"SIGNOFF_{name}")
 
 
 def body_of(relative, folder):
@@ -151,14 +154,7 @@ def simulate(name, text, folder):
 def figure(run, deck, name):
     if name not in run.figures:
         raise BenchError(f"{deck} printed no {name}")
-    text = run.figures[name]
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{deck} printed {name} = {text}, not a number")
-    if not math.isfinite(value):
-        raise BenchError(f"{deck} printed {name} = {text}")
-    return value
+    return finite(run.figures[name], f"{deck} printed {name}")
 
 
 def subcircuit(netlist, name):

@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import sys
 
@@ -6,6 +7,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 from matplotlib import pyplot
+
+from taimag import bitstream
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 SIZE = (5.0, 3.2)
@@ -19,35 +22,38 @@ class PlotError(Exception):
 
 
 def read_columns(path):
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 2:
-        raise PlotError(f"{path}: no data")
-    names = rows[0]
     try:
-        values = [[float(value) for value in row] for row in rows[1:]]
-    except ValueError as error:
-        raise PlotError(f"{path}: unreadable value ({error})")
-    if any(len(row) != len(names) for row in values):
-        raise PlotError(f"{path}: ragged rows")
-    return {name: [row[index] for row in values] for index, name in enumerate(names)}
+        names, table = bitstream.read_table(path)
+    except bitstream.BitstreamError as error:
+        raise PlotError(str(error))
+    return {name: list(table[:, index]) for index, name in enumerate(names)}
 
 
-def read_values(run):
-    path = os.path.join(run, "spec", "values.csv")
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path) as handle:
-        return [(row["row"], row["where"], float(row["value"])) for row in csv.DictReader(handle)]
-
-
-def figure_of(values, row, where):
-    found = [value for name, place, value in values if name == row and place == where]
+def find(runs, *parts):
+    paths = [os.path.join(run, "spec", *parts) for run in runs]
+    found = [path for path in paths if os.path.isfile(path)]
     if len(found) != 1:
-        raise PlotError(f"row {row} at {where}: {len(found)} values in the run")
+        raise PlotError(f"{os.path.join(*parts)}: {len(found)} copies in the run folders")
     return found[0]
+
+
+def read_values(runs):
+    values = []
+    for run in runs:
+        path = os.path.join(run, "spec", "values.csv")
+        if not os.path.isfile(path):
+            raise PlotError(f"{path}: no such file")
+        with open(path) as handle:
+            values += [(row["row"], row["where"], float(row["value"])) for row in csv.DictReader(handle)]
+    return values
+
+
+def printed(path, name):
+    with open(path) as handle:
+        found = [line.split("=")[1] for line in handle if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise PlotError(f"{path}: {len(found)} lines of {name}")
+    return float(found[0])
 
 
 def save(figure, folder, name):
@@ -58,10 +64,10 @@ def save(figure, folder, name):
     print(f"wrote {path}")
 
 
-def noise_density(run, folder):
+def noise_density(runs, folder):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = read_columns(os.path.join(run, "spec", "noise", corner, "noise_density.data"))
+        data = read_columns(find(runs, "noise", corner, "noise_density.data"))
         axes.loglog(data["frequency"], [value * 1e9 for value in data["inoise_spectrum"]], label=corner)
     axes.axvspan(175e3, 225e3, color="0.85")
     axes.axhline(30, color="k", linestyle="--", linewidth=0.8)
@@ -73,8 +79,8 @@ def noise_density(run, folder):
     save(figure, folder, "noise_density.png")
 
 
-def model_spectrum(run, folder):
-    data = read_columns(os.path.join(run, "spec", "model", "slow_hot", "model_spectrum.data"))
+def model_spectrum(runs, folder):
+    data = read_columns(find(runs, "model", "slow_hot", "model_spectrum.data"))
     figure, axes = pyplot.subplots(figsize=SIZE)
     axes.semilogx(data["frequency"], data["power_dbfs"], linewidth=0.5)
     axes.axvline(25e3, color="k", linestyle="--", linewidth=0.8)
@@ -85,17 +91,15 @@ def model_spectrum(run, folder):
     save(figure, folder, "model_spectrum.png")
 
 
-def mean_input(run, folder):
-    values = read_values(run)
+def mean_input(runs, folder):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in ("tt", "slow_hot"):
-        data = read_columns(os.path.join(run, "spec", "model", corner, "model_transfer.data"))
+        data = read_columns(find(runs, "model", corner, "model_transfer.data"))
         pairs = [(x, 100 * (y - x / FULL_SCALE_MV)) for x, y in zip(data["input_mv"], data["mean"])
                  if abs(x) <= PLOTTED_MV]
-        axes.plot([x for x, _ in pairs], [y for _, y in pairs], label=f"model, {corner}")
-    for corner in CORNERS:
-        errors = [figure_of(values, "mean", f"{corner} polarity={polarity}") for polarity in (1, -1)]
-        axes.plot([9, -9], errors, "o", markersize=4, label=f"transistors, {corner}")
+        line, = axes.plot([x for x, _ in pairs], [y for _, y in pairs], label=f"model, {corner}")
+        transistors = printed(find(runs, "model", corner, "command.log"), "transistor_err_pct")
+        axes.plot([9], [transistors], "o", color=line.get_color(), label=f"transistors, {corner}")
     axes.axhspan(-3, 3, color="0.9", zorder=0)
     axes.set_xlabel("bridge output (mV)")
     axes.set_ylabel("mean error (%FS)")
@@ -105,8 +109,11 @@ def mean_input(run, folder):
     save(figure, folder, "mean_input.png")
 
 
-def test_counts(run, folder):
-    values = read_values(run)
+def test_counts(runs, folder):
+    testmode = [run for run in runs if os.path.isdir(os.path.join(run, "spec", "testmode"))]
+    if not testmode:
+        raise PlotError("no testmode run among the run folders")
+    values = read_values(testmode)
     figure, axes = pyplot.subplots(figsize=SIZE)
     for offset, (row, target) in enumerate((("test_short", 128), ("test_step", 160))):
         counts = []
@@ -115,23 +122,26 @@ def test_counts(run, folder):
             counts.append(found[0] if found else float("nan"))
         positions = [index + 0.2 * (2 * offset - 1) for index in range(len(CORNERS))]
         axes.bar(positions, counts, width=0.4, label=row)
+        for position, count in zip(positions, counts):
+            if math.isnan(count):
+                axes.text(position, 102, "no count", rotation=90, fontsize=6, ha="center")
         axes.axhspan(target - 5, target + 5, color="0.85", zorder=0)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylim(100, 180)
     axes.set_ylabel("ones in 256 clocks")
-    axes.set_title("production test counts (no bar: no count)")
+    axes.set_title("production test counts")
     axes.legend(fontsize=7)
     save(figure, folder, "test_counts.png")
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python -m taimag.plots RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+    if len(arguments) < 2:
+        print("usage: python -m taimag.plots OUTPUT_FOLDER RUN_FOLDER [RUN_FOLDER ...]", file=sys.stderr)
         return 2
-    run, folder = arguments
+    folder, runs = arguments[0], arguments[1:]
     try:
         for plot in (noise_density, model_spectrum, mean_input, test_counts):
-            plot(run, folder)
+            plot(runs, folder)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -52,8 +52,10 @@ into the plan, the run or test that covers it, and its status.
      - Large sinks, output linear over +-0.3 V, ripple and raw offset printed.
      - cfia_dc prints ripple_mv
      - ripple_mv 65.4 mV peak to peak at most over 40 samples at slow_cold (33 mV each
-       way), raw offset sigma 0.63 mV (cfia_dc, extracted core, 2026-12-23); the modulator
-       over mismatch samples (make mismatch) is not run yet
+       way), raw offset sigma 0.63 mV (cfia_dc, extracted core, 2026-12-23); open for the
+       modulator: of the make mismatch runs at +9 mV (2026-12-23, stopped after 70
+       minutes), sample 1 reads +3.29 %FS at slow_hot and +2.94 %FS at slow_cold, and samples
+       2 and 3 at slow_cold stopped with 'timestep too small' (note Modulator over mismatch)
    * - R6
      - TGs at int2's input see about 0.54 V, where their on-resistance rises steeply at
        slow_cold.
@@ -117,7 +119,9 @@ into the plan, the run or test that covers it, and its status.
        to 1.5 s of one core.
      - timed 64-clock run, CI wall time
      - open: the clean run of commit abb3053 took 89 minutes on 8 cores with the extracted
-       core and one planted fault, over the 60 minutes aimed at
+       core and one planted fault, over the 60 minutes aimed at; the model fault runs only
+       with --release, because its whole-circuit run would add about 40 minutes (note
+       Simulation time)
    * - R14
      - int1's sampling kick leaves a gain error at the end of ph1 that an averaged gain
        cannot see.
@@ -129,8 +133,8 @@ into the plan, the run or test that covers it, and its status.
      - -6 dBFS was undefined.
      - minor
      - Full scale is the modulator's, so -6 dBFS is 9 mV peak at the input.
-     - model bench, not built
-     - open, model work
+     - model bench (sndr_db)
+     - met: the model bench drives a 9 mV peak sine
 
 Review of the first landing and of the plan change
 --------------------------------------------------

@@ -115,3 +115,45 @@ spec check and 820 s for the planted fault. The finished testmode runs took 2395
 of transient analysis each, the modulator runs 1337 to 1473 s, 4.0 to 4.4 s a running
 clock for both (333 clocks a modulator run, about 588 a testmode run). It is within the 120-minute
 limit of CI and over the 60 minutes aimed at.
+
+On the machine of a later session the same day, the timed 64-clock run (the same deck and
+settings, at commit 7f34ad1, both polarities side by side, with four other whole-circuit
+runs on the machine) took 641 and 655 s, 8.4 s a clock, twice the figure above. The
+whole-circuit runs of that session took 2160 to 2440 s of transient analysis a modulator
+run, against 1337 to 1473 s in the clean run of abb3053. At that speed a clean CI run
+would take about three hours, so none was made in that session (see the README).
+
+The whole-circuit runs of that session, each one core beside five to nine other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - result
+     - transient analysis time
+     - per clock
+   * - model bench at tt and slow_hot, commit 3513a69 (333 clocks of the modulator deck)
+     - finished
+     - 2178 and 2036 s
+     - 6.5 and 6.1 s
+   * - the same at slow_hot with the planted int1 capacitor fault
+     - finished
+     - 2025 s
+     - 6.1 s
+   * - testmode at tt, slow_hot and fast_cold, commit 3513a69 (about 588 clocks)
+     - finished, 128 / 161, 128 / 161 and 128 / 160
+     - 4091, 3896 and 4231 s
+     - 7.0, 6.6 and 7.2 s
+   * - modulator, make mismatch at +9 mV, nominal and sample 1, both slow corners
+     - finished
+     - 2163 to 2314 s
+     - 6.5 to 6.9 s
+   * - modulator, make mismatch, samples 2 and 3 at slow_cold
+     - stopped at 24.53 and 34.22 us ('timestep too small')
+     - 2439 and 3460 s to the stop
+     -
+
+The model bench adds two whole-circuit runs at +9 mV (tt and slow_hot), which start beside
+the testmode runs. Its planted fault would rerun the model bench at slow_hot, a third
+whole-circuit run of about 25 minutes at the speed of the clean run of abb3053, after the
+other faults, so that fault is marked to run only with `signoff run --release`.

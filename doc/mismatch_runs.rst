@@ -1,0 +1,56 @@
+Modulator over mismatch
+=======================
+
+The mean rows are judged on the nominal circuit. `make mismatch` runs the whole circuit
+over 8 fixed-seed mismatch samples at slow_cold and slow_hot, at both polarities, to show
+what mismatch outside the CFIA does to the mean (review finding R5). It is not part of CI.
+
+Runs
+----
+
+The runs of 2026-12-23 were `make mismatch MISMATCH_CORNERS=CORNER MISMATCH_POLARITIES=1
+MISMATCH_JOBS=2` on the circuits of commit 80877f7, one for each slow corner side by side,
+at +9 mV only. At about 38 minutes a run on this day's machine, the set did not fit the
+session, and both were stopped after 70 minutes. These are all the runs that ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - slow_cold, error (%FS)
+     - slow_hot, error (%FS)
+   * - nominal
+     - +0.557
+     - +0.642
+   * - 1
+     - +2.943
+     - +3.295
+   * - 2
+     - stopped at 24.53 us, 'timestep too small'
+     - not finished
+   * - 3
+     - stopped at 34.22 us, 'timestep too small'
+     - not finished
+
+The mean row allows 3 %FS. Sample 1 misses it at slow_hot and keeps 0.06 %FS at slow_cold.
+
+Cause
+-----
+
+The CFIA is chopped, and its residual offset over 40 samples is within 15 uV, or 0.08 %FS
+(cfia_dc, extracted core). What moves sample 1 by about 2.6 %FS is at the modulator
+input: 2.6 %FS is 9.5 mV against the 360 mV reference. int1's OTA offset and the charge
+injection of int1's switches are not chopped and add to the input directly. Which of the
+two it is was not traced, because the same seed draws other values in a block bench than in
+the whole circuit.
+
+The two stopped runs are the simulator failure of the note Transient stops, in two more
+runs.
+
+Fix
+---
+
+Not yet made. The candidates are a larger ota1 input pair, whose offset the budgets do not
+yet bound, and an int1 that samples its OTA offset in ph1 (correlated double sampling).
+Either changes the architecture and needs its review first. Until then the mean rows hold
+on the nominal circuit only, and this note keeps the miss.

@@ -57,11 +57,32 @@ budgets:
 | ota1_dc_gain / ota2_dc_gain (dB) | 66 / 50 | 71.6 / 72.1 | 73.0 / 73.9 | 67.0 / 65.0 | 74.2 / 74.9 | ota1_loop, ota2_loop |
 | ota1_settling / ota2_settling / int2_sampling (%) | 0.1 / 1 / 1 | | 0.033 / 0.0005 / 0.003 | | | ota_settling |
 
-The same short benches at four crossings outside the locked corners are in the note
-Crossings of the corners. The drawn CFIA core passes DRC and LVS in its own configuration
+The model, the logic and its flow, from runs on a clean clone of commit 3513a69 on
+2026-12-23 (`signoff sim signoff/taimag.toml BENCH --corner CORNER`):
+
+| row | limit | tt | slow_hot | bench |
+|---|---|---|---|---|
+| model_sndr (dB, -6 dBFS in 25 kHz; stretch 58) | 53 | 64.60 | 63.28 | model |
+| model_agree (%FS, model minus transistors at +9 mV) | +-1 | 0.000 | +0.097 | model |
+| logic_bench, logic_reset (failures, unknown outputs) | 0, 0 | 0, 0 | | logic_bench |
+| flow_route, flow_derate | 0, 5 % | 0, 5 % | | logic_flow |
+| flow setup / hold slack, slow and fast (ns) | 0 | slow 37.236 / 0.791, fast 37.616 / 0.210 | | logic_flow |
+
+The datasheet (doc/datasheet.rst) gives every row with its margin, and its plots. The same
+short benches at four crossings outside the locked corners are in the note Crossings of the
+corners. The drawn CFIA core passes DRC and LVS in its own configuration
 (signoff/cfia_core.toml). A whole-circuit clock costs about 4.1 s of one core at tt (the
-timed 64-clock run in the note Simulation time). The model, the logic's sign-off benches
-and flow, and the planted faults in the model's circuit and in the logic are not built.
+timed 64-clock run in the note Simulation time) on the machines of the earlier runs, and
+8.4 s on the machine of 2026-12-23's later runs.
+
+Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
+bias start-up injector on the wrong node (startup), a chopper gate with its clock phases
+swapped in the layout script (LVS of cfia_core), the count window latching one sample short
+(logic_bench) and int1's integrating capacitors drawn at half size (model_sndr). The last
+runs only with `signoff run --release`, because its whole-circuit model run would add about
+40 minutes to each CI run. Applied with patch to a clean clone of commit 3513a69, it made the
+model bench print 43.65 dB at slow_hot and the logic fault made logic_bench print 42631
+failures (`signoff sim`, 2026-12-23).
 
 ## Use
 
@@ -72,7 +93,8 @@ and flow, and the planted faults in the model's circuit and in the logic are not
 | `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
 | `make crossings` | the short benches at four crossings outside the locked corners, logs in build/crossings/ (note Crossings of the corners) |
 | `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ |
-| `make logic` | the digital top's self-checking Icarus testbench (divider and controller) |
+| `make logic` | the digital top's self-checking Icarus testbench against its reference model, and the reset test |
+| `python -m taimag.plots doc RUN ...` | the datasheet's plots from the run folders of `signoff sim` or `signoff run` (with PYTHONPATH=python) |
 
 Each target sets up what it needs: a Python virtual environment in build/ with the
 packages in python/requirements.txt, the digital top compiled for ngspice's d_cosim
@@ -92,7 +114,8 @@ item is listed in signoff/pending with its reason.
 | benches/ | ngspice decks, one a bench |
 | layout/ | the klayout.db script that draws cfia_core, and its plot |
 | rtl/, tb/ | the digital top (chopper divider and test controller), its d_cosim wrapper and its testbench |
-| python/taimag/ | the triangular-weighted bitstream mean |
+| python/taimag/ | the triangular-weighted bitstream mean, the modulator model, its SNDR code, the model bench and the datasheet plots |
+| flow/ | the controller through the kit's stock OpenROAD flow, and its timing at the slow and fast corners |
 | signoff/ | configuration, the copy of the locked limits, pending items |
 | tests/ | pytest cases, planted faults in tests/faults/ |
-| doc/ | design review, design notes, run times |
+| doc/ | datasheet, design review, design notes, run times |

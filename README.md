@@ -92,7 +92,7 @@ failures (`signoff sim`, 2026-12-23).
 | `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script (see the note Drawn CFIA core) |
 | `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
 | `make crossings` | the short benches at four crossings outside the locked corners, logs in build/crossings/ (note Crossings of the corners) |
-| `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ |
+| `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ (MISMATCH_CORNERS, MISMATCH_POLARITIES and MISMATCH_JOBS narrow it; results in the note Modulator over mismatch) |
 | `make logic` | the digital top's self-checking Icarus testbench against its reference model, and the reset test |
 | `python -m taimag.plots doc RUN ...` | the datasheet's plots from the run folders of `signoff sim` or `signoff run` (with PYTHONPATH=python) |
 

@@ -121,7 +121,8 @@ settings, at commit 7f34ad1, both polarities side by side, with four other whole
 runs on the machine) took 641 and 655 s, 8.4 s a clock, twice the figure above. The
 whole-circuit runs of that session took 2160 to 2440 s of transient analysis a modulator
 run, against 1337 to 1473 s in the clean run of abb3053. At that speed a clean CI run
-would take about three hours, so none was made in that session (see the README).
+would take about three hours. One was started on a clean clone of commit 9d97db3 with an
+empty HOME and stopped before its end, so that session has no whole clean run.
 
 The whole-circuit runs of that session, each one core beside five to nine other runs:
 
@@ -144,6 +145,10 @@ The whole-circuit runs of that session, each one core beside five to nine other 
      - finished, 128 / 161, 128 / 161 and 128 / 160
      - 4091, 3896 and 4231 s
      - 7.0, 6.6 and 7.2 s
+   * - modulator in `.ci/run` on a clean clone of commit 9d97db3, eight runs at a time
+     - finished at every corner and polarity, figures equal to the clean run of abb3053
+     - 1927 to 2128 s
+     - 5.8 to 6.4 s
    * - modulator, make mismatch at +9 mV, nominal and sample 1, both slow corners
      - finished
      - 2163 to 2314 s

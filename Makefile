@@ -45,7 +45,12 @@ logic: setup
 build/layout/cfia_core.gds: layout/cfia_core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cfia_core.py
 
-layout: build/layout/cfia_core.gds
+# simulate the drawn core with its parallel fingers merged, which is exact and cuts device loads
+build/layout/cfia_core.spice: build/layout/cfia_core.gds python/taimag/extraction.py
+	signoff extract signoff/cfia_core.toml cfia_core
+	$(PYTHON) -m taimag.extraction build/extracted/cfia_core.spice $@
+
+layout: build/layout/cfia_core.spice
 
 doc/cfia_core.png: build/layout/cfia_core.gds layout/plot.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py

@@ -18,24 +18,12 @@ xmgr VGR XR SB VSS sg13_lv_nmos w=40u l=2.5u ng=4 as=12p ad=12p ps=81.2u pd=81.2
 xmlgr VGR VBT VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * fixed sinks, kept below the input pair and load current so outputs at VDD recover
-xmsp1 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
-xmsp2 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsp3 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsp4 XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsn1 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsn2 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsn3 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmsn4 XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsp XP VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u m=4 ; four nmos units, one draw for the four
+xmsn XN VBS VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u m=4
 
 * sinks set by common-mode feedback
-xmcp1 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u ; nmos unit
-xmcp2 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcp3 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcp4 XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcn1 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcn2 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcn3 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xmcn4 XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmcp XP VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u m=4 ; four nmos units, one draw for the four
+xmcn XN VCMFB VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u m=4
 
 * output chopper on the folding nodes
 xmon1 XP CK CSP VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; under 200 ohm at 0.25 V
@@ -69,10 +57,8 @@ xmhp4 BY CK VGP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 xrsb SB VSS VSS rppd w=1u l=39u ; 10 kohm for four boosters lifts the folding node to the sinks' need
 
 * first stage loads, 20 uA per side
-xmlp1 LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u ; unit ratio at 128 um2 for flicker
-xmlp2 LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
-xmln1 LN VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
-xmln2 LN VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+xmlp LP VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u m=2 ; units at 128 um2 for flicker, one draw for the two
+xmln LN VBT VDD VDD sg13_lv_pmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u m=2
 
 * load chopper
 xmdp1 LP CKB PSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; under 200 ohm at 0.85 V
@@ -91,12 +77,8 @@ xmpc2 O1N VBPC PSN VDD sg13_lv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=81.2u pd=81
 * second stage
 xmo1 OUTP O1P VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; vgs keeps the cascode saturated
 xmo2 OUTN O1N VSS VSS sg13_lv_nmos w=12u l=2u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u ; vgs keeps the cascode saturated
-xmso1a OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u ; pmos unit
-xmso1b OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso1c OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso2a OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso2b OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmso2c OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmso1 OUTP VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u m=3 ; three pmos units, one draw for the three
+xmso2 OUTN VBT VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u m=3
 
 * miller compensation
 xrzp O1P ZP VSS rppd w=1u l=9.6u ; 2.5 kohm, above 1/gm of the second stage

@@ -93,5 +93,24 @@ Limits of this cut
 ------------------
 
 The quad is common-centroid by whole devices, not by fingers, because each pair device is
-a single PCell. The offset, gain and noise benches of the taimag configuration still
-simulate the schematic core, because that configuration does not yet name the layout.
+a single PCell.
+
+Simulated netlist
+-----------------
+
+Magic extracts every finger as a device of its own: 104 MOS, 44 rppd and 489 wiring
+capacitors. The taimag configuration simulates that netlist with its parallel fingers
+merged. ``make layout`` runs ``signoff extract`` and then python/taimag/extraction.py, which
+joins MOS fingers that share gate, bulk and the pair of drain and source nets into one
+device with m set to the finger count and the mean junction area and perimeter of each
+side, and drops the four dummy resistors whose terminals all lie on VSS. The result,
+build/layout/cfia_core.spice, holds 22 MOS, 40 rppd and every wiring capacitor. m copies of
+a device are its fingers in parallel, and the kit scales the mismatch sigma of a device
+with m, so one draw carries the spread of the fingers' mean. signoff requires that this
+netlist match the schematic and hold at least half of Magic's capacitance. The core's own
+configuration keeps Magic's netlist for its divider row.
+
+The merge cuts the device loads of every bench that holds the core. A 25-clock copy of the
+modulator bench at tt took 138.5 s of transient analysis with Magic's netlist and 107.9 s
+with the merged one and cfia_amp's parallel units written as m (see the note Simulation
+time).

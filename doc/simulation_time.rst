@@ -6,9 +6,13 @@ block at transistor level, with the digital top in Icarus through d_cosim. Loadi
 devices takes most of the time, so a run costs its device count times its Newton
 iterations, and the iterations follow the time points, which crowd at the clock edges.
 
-The circuit holds about 370 MOS (82 of them in clkgen, 28 in the test-switch and bitstream
-buffers) and 69 rppd (40 in the cfia_core divider, 12 in the testmux string). One Newton
-iteration costs about 1.8 ms of one core, and a clock takes about 1900 iterations.
+As simulated, the circuit holds 388 MOS (82 of them in clkgen, 28 in the test-switch and
+bitstream buffers, 22 in the drawn core once its fingers are merged) and 69 rppd (40 in
+the cfia_core divider, 12 in the testmux string). Magic's netlist of the drawn core alone
+holds 104 MOS, one a finger, and 44 rppd. One Newton iteration costs about 1.8 ms of one
+core on the machines of the earlier runs, and a clock takes about 1900 iterations. The
+PSP103 model code takes about 80% of the time (`perf record` over a 25-clock run on
+2026-12-23: 64% in psp103.osdi and 16% in the maths library that it calls).
 
 Timed runs
 ----------

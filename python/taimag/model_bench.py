@@ -13,7 +13,7 @@ from taimag.model import Parameters, dc_mean, sine_bits
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 156.25e-9
-SETTLE = 64
+SETTLE = 32
 SINE_PEAK = 9e-3
 BAND = 25e3
 RAW_OFFSET_SIGMA = 1e-3

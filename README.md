@@ -89,7 +89,7 @@ failures (`signoff sim`, 2026-12-23).
 | command | what it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner, at +9 and -9 mV, printing both bitstream means |
-| `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script (see the note Drawn CFIA core) |
+| `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script, and its extracted netlist with parallel fingers merged, build/layout/cfia_core.spice (see the note Drawn CFIA core) |
 | `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
 | `make crossings` | the short benches at four crossings outside the locked corners, logs in build/crossings/ (note Crossings of the corners) |
 | `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ (MISMATCH_CORNERS, MISMATCH_POLARITIES and MISMATCH_JOBS narrow it; results in the note Modulator over mismatch) |
@@ -114,7 +114,7 @@ item is listed in signoff/pending with its reason.
 | benches/ | ngspice decks, one a bench |
 | layout/ | the klayout.db script that draws cfia_core, and its plot |
 | rtl/, tb/ | the digital top (chopper divider and test controller), its d_cosim wrapper and its testbench |
-| python/taimag/ | the triangular-weighted bitstream mean, the modulator model, its SNDR code, the model bench and the datasheet plots |
+| python/taimag/ | the triangular-weighted bitstream mean, the modulator model, its SNDR code, the model bench, the datasheet plots and the finger merge of the extracted core |
 | flow/ | the controller through the kit's stock OpenROAD flow, and its timing at the slow and fast corners |
 | signoff/ | configuration, the copy of the locked limits, pending items |
 | tests/ | pytest cases, planted faults in tests/faults/ |

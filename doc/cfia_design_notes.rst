@@ -73,10 +73,13 @@ input pair 26%, the feedback pair 26%, the sinks 24%, CH_in and CH_fb 10%, the P
 Offset and gain over 40 mismatch samples
 ----------------------------------------
 
-Printed by `signoff sim signoff/taimag.toml cfia_dc --corner CORNER` (40 fixed seeds) on
-2026-12-23, on the extracted core at commit 579162d, and on the schematic core at commit
-6227e6c for comparison. Ripple is the CFIA output's peak-to-peak square wave at the chopper
-frequency.
+Printed by the clean CI run of commit da1b818 on 2026-12-24, on the extracted core with
+its parallel fingers merged and cfia_amp's parallel units written with m (current), and by
+`signoff sim signoff/taimag.toml cfia_dc --corner CORNER` (40 fixed seeds) on 2026-12-23,
+on Magic's netlist of the core at commit 579162d and on the schematic core at commit
+6227e6c for comparison. The merged netlists draw other mismatch values from the same seeds,
+so samples differ one by one and agree in spread. Ripple is the CFIA output's
+peak-to-peak square wave at the chopper frequency.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +90,25 @@ frequency.
      - gain at the end of ph1
      - raw offset (mV)
      - ripple (mV)
-   * - slow_cold, extracted
+   * - slow_cold, merged (current)
+     - -4.9 to 10.3, sigma 3.6
+     - 19.840 to 20.170
+     - 20.131 to 20.466
+     - -1.61 to 1.18, sigma 0.57
+     - 64.5 at most
+   * - slow_hot, merged (current)
+     - -12.2 to 14.7, sigma 6.4
+     - 19.865 to 20.112
+     - 20.181 to 20.438
+     - -1.32 to 1.18, sigma 0.51
+     - 52.9 at most
+   * - slow_cold, Magic's netlist
      - -6.9 to 9.1, sigma 3.2
      - 19.822 to 20.187
      - 20.110 to 20.493
      - -0.94 to 1.63, sigma 0.63
      - 65.4 at most
-   * - slow_hot, extracted
+   * - slow_hot, Magic's netlist
      - -14.2 to 12.0, sigma 5.8
      - 19.835 to 20.136
      - 20.150 to 20.465
@@ -112,8 +127,8 @@ frequency.
      - -1.64 to 1.57, sigma 0.67
      - 65.5 at most
 
-Every sample holds offset_mc (60 uV) and gain_mc (19.6 to 20.4) on both cores. The ripple
-stays within +-60 mV of the output, 33 mV each way at most.
+Every sample holds offset_mc (60 uV) and gain_mc (19.6 to 20.4) on every netlist. The
+ripple stays within +-60 mV of the output, 33 mV each way at most.
 
 The gain budget splits as follows, over the same 40 seeds on the schematic core, in copies
 of the project where every device but the named ones carries the kit's mm_ok=0 (run on

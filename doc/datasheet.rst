@@ -95,13 +95,10 @@ Every row of the specification, with its limit, its figure at each corner and th
 margin left. The source is the netlist that the figure was read on: transistors means every
 block at transistor level with the drawn CFIA core extracted.
 
-The transistor figures are from the runs of 2026-12-23 at commit 579162d (`signoff sim
-signoff/taimag.toml BENCH --corner CORNER`, one run a core), which the clean CI run of
-commit abb3053 printed again, equal for every row that it judged. No circuit has changed
-since. The model figures are from `signoff sim signoff/taimag.toml model --corner CORNER`
-and the logic figures from `signoff sim signoff/taimag.toml logic_bench` and `logic_flow`,
-all on a clean clone of commit 3513a69 on 2026-12-23. 'stopped' marks a run that ended with
-'timestep too small' (note Transient stops).
+Every figure is from the clean CI run of commit da1b818 on 2026-12-24 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores), with the drawn CFIA core extracted and its
+parallel fingers merged. 'stopped' marks a run that ended with 'timestep too small' (note
+Transient stops).
 
 .. list-table::
    :header-rows: 1
@@ -116,11 +113,11 @@ all on a clean clone of commit 3513a69 on 2026-12-23. 'stopped' marks a run that
      - source, margin
    * - mean_typ, mean: error at +9 / -9 mV (%FS)
      - 2 at tt, 3
-     - +0.460 / -0.436
-     - +0.557 / -0.569
-     - +0.642 / -0.654
-     - +0.291 / -0.279
-     - transistors; 1.54 %FS (mean_typ at tt)
+     - +0.436 / -0.436
+     - +0.545 / stopped
+     - +0.666 / -0.642
+     - +0.291 / -0.303
+     - transistors; 1.56 %FS (mean_typ at tt), unmet at slow_cold -9 mV
    * - power (mW)
      - 1.1 at tt
      - 0.717, 0.744 with the logic
@@ -138,17 +135,17 @@ all on a clean clone of commit 3513a69 on 2026-12-23. 'stopped' marks a run that
    * - offset_mc (uV, 40 samples)
      - 60
      -
-     - -6.9 to 9.1
-     - -14.2 to 12.0
+     - -4.9 to 10.3
+     - -12.2 to 14.7
      -
-     - extracted core; 45.8 uV
+     - extracted core; 45.3 uV
    * - gain_mc (V/V, 40 samples)
      - 19.6 to 20.4
      -
-     - 19.822 to 20.187
-     - 19.835 to 20.136
+     - 19.840 to 20.170
+     - 19.865 to 20.112
      -
-     - extracted core; 0.213 V/V
+     - extracted core; 0.230 V/V
    * - cfia_pm / cfia_cm_pm (deg)
      - 55
      - 80.7 / 67.0
@@ -188,16 +185,16 @@ all on a clean clone of commit 3513a69 on 2026-12-23. 'stopped' marks a run that
      - 53, stretch 58
      - 64.60
      -
-     - 63.28
+     - 63.42
      -
-     - model, parameters from this corner's block runs; 10.28 dB (stretch met by 5.28)
+     - model, parameters from this corner's block runs; 10.42 dB (stretch met by 5.42)
    * - model_agree (%FS, model minus transistors at +9 mV)
      - +-1
-     - 0.000
+     - +0.036
      -
-     - +0.097
+     - +0.048
      -
-     - model and transistors; 0.90 %FS
+     - model and transistors; 0.95 %FS
    * - logic_bench, logic_reset (failures, unknown outputs)
      - 0, 0
      - 0, 0
@@ -228,10 +225,10 @@ Plots
 -----
 
 The plots are made by `python -m taimag.plots doc RUN ...` (python/taimag/plots.py) from
-the run folders of the benches, all on a clean clone of commit 3513a69 on 2026-12-23:
-noise at each corner, the model at tt and slow_hot, and testmode at tt, slow_hot and
-fast_cold. The slow_cold testmode run stops before its first count (note Transient stops)
-and was not repeated.
+the run folder of the clean CI run of commit da1b818 on 2026-12-24
+(build/signoff/taimag): noise at each corner, the model at tt and slow_hot, and testmode
+at every corner. The slow_cold testmode run stops before it prints its counts (note
+Transient stops).
 
 .. image:: noise_density.png
 

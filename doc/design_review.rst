@@ -118,9 +118,10 @@ into the plan, the run or test that covers it, and its status.
      - Polarity is a row condition, faults aim at short rows, a whole-circuit clock is held
        to 1.5 s of one core.
      - timed 64-clock run, CI wall time
-     - open: the clean run of commit abb3053 took 89 minutes on 8 cores with the extracted
-       core and one planted fault, over the 60 minutes aimed at; the model fault runs only
-       with --release, because its whole-circuit run would add about 40 minutes (note
+     - open: the clean run of commit da1b818 took 90 minutes on 8 cores, after the core's fingers
+       were merged and the modulator settled for 32 clocks; the CI run of commit 8ffbc2e
+       did not end within 120 minutes. Over the 60 minutes aimed at; the model fault runs
+       only with --release, because its whole-circuit run would add about 25 minutes (note
        Simulation time)
    * - R14
      - int1's sampling kick leaves a gain error at the end of ph1 that an averaged gain
@@ -322,4 +323,49 @@ benches, evenly, so its ratios were used rather than its absolute values.
      - None needed.
      - the timed whole-circuit runs
      - met
-
+   * - R36
+     - The planned PMOS common-source second stage (note CFIA second stage, planned change)
+       gives 23.7 dB of differential stage gain at slow_hot with the output at -0.3 V,
+       against 22.7 dB for the NMOS common source: 1.0 dB of the 6 dB that the loop gain
+       lacks. At 0 V the two stages are equal (25.8 against 25.3 dB).
+     - the change misses its purpose
+     - Not built. The reader's levers were an output common mode of 0.45 V (+3.0 dB, needs
+       int1's input range checked) and a 96u/1u PMOS (+2.2 dB, less headroom for the PMOS
+       loads); both together gave 28.9 dB.
+     - the reader's two-device stage decks at five corners (kit models, 2026-12-24)
+     - open: cfia_loop_gain stays at 49.0 dB at slow_hot
+   * - R37
+     - No NMOS sink reaches a vdsat under 0.1 V at 105 C: the planned 120u/3u reads 0.164 V
+       at slow_hot, and 240u/1u and 480u/3u reach 0.140 to 0.142 V, near the 4 Ut floor. With
+       the output at 0.145 V its output resistance falls to 20 kOhm against 52 kOhm at
+       0.3 V, and sets the stage's gain, since the PMOS device's is 10 to 30 times higher.
+     - bounds any second stage with a current-source device at the low output
+     - None in the plan; the low output level, not the device, limits the gain.
+     - the reader's sink size sweep at slow_hot
+     - open: recorded for the loop-gain row's attempts
+   * - R38
+     - The kit's sg13_lv models hold for fingers of 0.15 to 10 um: a single 48u/1u finger
+       reads a threshold of 0.56 V at tt against 0.355 V, and a single-finger 4:1 mirror
+       gives 58 to 79 uA in place of 40 uA.
+     - would corrupt a new device's bias
+     - New devices take fingers of 10 um or less. The drawn core's 13 um pair fingers
+       (l=1.3u) read 0.3516 V at tt against 0.3511 V at 8 um, so no jump was seen there.
+     - the reader's width deck; a single-device deck of 8, 10, 13 and 16 x 13 um fingers
+     - met for the existing circuit; binding on the plan
+   * - R39
+     - With a PMOS common source the first stage's output follows VDD: 0.535 to 0.868 V over
+       the corners against 0.365 to 0.464 V now, and the PMOS loads and cascodes keep only
+       0.40 V at fast_hot_lv (ff, 1.08 V, 105 C) against 0.72 V now.
+     - costs the first stage's headroom
+     - Recheck the first stage at fast_hot_lv and fast_cold before any such change, and
+       add that crossing to the loop runs.
+     - the reader's stage decks
+     - open with the plan
+   * - R40
+     - The plan covers only the outputs-high power-up state; with a PMOS common source an
+       outputs-low state (first-stage output high, PMOS off) must also recover through
+       the CMFB. The CMFB sign is unchanged (both stages invert), as the plan says.
+     - blocks startup if the plan is built
+     - An outputs-low start in the startup bench with the change.
+     - not run
+     - open with the plan

@@ -68,8 +68,9 @@ of settling, in %FS.
 Figures
 -------
 
-From `signoff sim signoff/taimag.toml model --corner CORNER` on a clean clone of commit
-3513a69 on 2026-12-23, with the drawn CFIA core extracted.
+From the model bench in the clean CI run of commit da1b818 on 2026-12-24, with the drawn
+CFIA core extracted and its fingers merged, and the transistor run settled for 32 clocks
+before its 256-clock window.
 
 .. list-table::
    :header-rows: 1
@@ -100,19 +101,19 @@ From `signoff sim signoff/taimag.toml model --corner CORNER` on a clean clone of
      - 60.9
    * - sndr_db
      - 64.60
-     - 63.28
+     - 63.42
    * - mean at +9 mV, model and transistors
-     - 0.504603, 0.504603
-     - 0.507389, 0.506420
+     - 0.504724, 0.504360
+     - 0.507146, 0.506662
    * - agree_pct (%FS)
-     - 0.000
-     - +0.097
+     - +0.036
+     - +0.048
 
-The two means at tt are equal to six digits. Both runs are deterministic and noiseless, and
-the model carries the CFIA's sampled gain error (+0.96%) that dominates the transistors'
-error. Whether the two bitstreams are equal bit for bit was not examined. The whole command took 2288 s at tt and 2113 s
-at slow_hot, of which the whole-circuit run took 2178 and 2036 s and the block decks 107
-and 74 s.
+The model carries the CFIA's sampled gain error (+0.96%), which dominates the transistors'
+error. In the runs of commit 3513a69, settled for 64 clocks, the two means at tt were
+equal to six digits (0.504603) and agree_pct at slow_hot was +0.097. The whole command
+took 1290 s at tt and 1181 s at slow_hot, of which the whole-circuit run took 1232 and
+1127 s and the block decks 56 and 52 s, beside the other runs of the CI check.
 
 Comparator hysteresis
 ---------------------

@@ -166,3 +166,122 @@ The model bench adds two whole-circuit runs at +9 mV (tt and slow_hot), which st
 the testmode runs. Its planted fault would rerun the model bench at slow_hot, a third
 whole-circuit run of about 25 minutes at the speed of the clean run of abb3053, after the
 other faults, so that fault is marked to run only with `signoff run --release`.
+
+Device loads and run length
+---------------------------
+
+The CI run of commit 8ffbc2e did not end within the 120 minutes of CI on the slower
+machine. The spec check starts its runs in the order of the rows, so the eight modulator
+runs fill the cores first, the 84 cfia_dc runs and the other short benches follow, and the
+four testmode runs, the longest, start last. The wall time is therefore about one modulator
+run, the short benches and one testmode run end to end, and each of the three had to get
+shorter.
+
+Three changes cut the work without changing the circuit:
+
+- The drawn core is simulated with its parallel fingers merged (see the note Drawn CFIA
+  core): 22 MOS in place of Magic's 104, and 40 rppd in place of 44.
+- cfia_amp's parallel units (sinks, CMFB sinks, first-stage loads and second-stage
+  sources) are written as one instance with m, 18 MOS fewer.
+- The modulator bench settles for 32 clocks after reset in place of 64, so a run is 301
+  running clocks. In the two 333-clock records of the model bench at commit 3513a69 (+9
+  mV), the triangular mean over a window that starts 16, 24, 32 or 48 clocks after reset
+  differs from the mean over the last 256 clocks by 0.012 %FS or less (50.448 against
+  50.460 % at tt, 50.630 to 50.654 against 50.642 % at slow_hot).
+
+The runs that measured them were 25-clock copies of the modulator bench at tt and +9 mV
+(2 us of ramp and reset and 12 clocks), on 2026-12-23, with ngspice run on the deck that
+`signoff sim` wrote. Rows of one block ran side by side, so only times within a block
+compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist and options
+     - result
+     - wall time
+     - Newton iterations
+     - accepted / rejected points
+   * - Magic's core, cfia_amp as committed before, klu, trtol 1, 1 ns (three runs side by side)
+     - finished
+     - 143.3 s
+     - 46 121
+     - 10 894 / 3278
+   * - the same with every parallel MOS merged
+     - finished
+     - 116.4 s
+     - 45 981
+     - 10 883 / 3253
+   * - the same with `set xtrtol=2`
+     - finished
+     - 103.1 s
+     - 40 894
+     - 9341 / 2570
+   * - Magic's core, committed options (eight runs side by side)
+     - finished
+     - 115.5 s
+     - 46 121
+     - 10 894 / 3278
+   * - 2 ns maximum step
+     - finished
+     - 110.3 s
+     - 42 919
+     - 9335 / 3275
+   * - `option reltol=2e-3`
+     - stopped at 3.04907 us
+     -
+     -
+     -
+   * - `option abstol=1e-10`
+     - finished
+     - 118.3 s
+     - 44 739
+     - 10 885 / 3250
+   * - `option chgtol=1e-13`
+     - stopped at 3.04938 us
+     -
+     -
+     -
+   * - `set xtrtol=2`
+     - finished
+     - 105.1 s
+     - 40 993
+     - 9364 / 2595
+   * - `option vntol=1e-5`
+     - finished
+     - 118.1 s
+     - 45 602
+     - 10 875 / 3237
+   * - abstol, vntol and chgtol together
+     - finished
+     - 86.5 s
+     - 33 863
+     - 7367 / 1609
+
+The benches keep the committed options. The looser charge and relative tolerances cut the
+time points most, but both stopped with 'timestep too small' 2.2 ns after the clock edge at
+3.047 us, where the committed options run on, and the small gains of xtrtol=2 and the 2 ns
+step do not pay for settings that the earlier attempts showed to stop more often (note
+Transient stops).
+
+A profile of the committed 25-clock run (`perf record`, 100 s) put 64% of the samples in
+psp103.osdi, 16% in the maths library that it calls and 16% in ngspice itself, so the
+device count sets the cost of an iteration. With the three changes committed, the same
+25-clock run took 107.9 s of transient analysis, against 138.5 s before, each beside at
+most one other run.
+
+The testmode bench drives its nine count bits and TDONE into analog nodes through a
+dac_bridge. A 113-clock copy of it at tt with only TDONE bridged took the same 69 627 time
+points and 225 577 iterations as the bench, so the bridges cost nothing and stay.
+
+The clean CI run of commit da1b818 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-24) took 89.6 minutes of wall time: set-up and the cfia_core configuration in
+about 2 minutes, 4125 s in taimag's spec check and 1215 s for the planted faults. The eight
+modulator runs took 1229 to 1334 s of transient analysis each (4.1 to 4.4 s a running
+clock), and the one that stopped 2110 s; the testmode runs that finished took 2408 to
+2572 s (4.1 to 4.4 s a clock), and the slow_cold one 3272 s to its stop; the model bench's
+whole-circuit runs took 1232 and 1127 s. The short benches, with 84 cfia_dc runs, took
+about 3 minutes of wall time between the modulator and testmode runs. The planted start-up
+fault reruns the startup bench at four corners, and its runs took about 20 minutes, as long
+as the whole fault check. The run is within the 120 minutes of CI and over the 60 minutes
+aimed at.

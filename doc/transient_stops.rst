@@ -121,6 +121,19 @@ slow_cold testmode run stopped at 25.0004 us, 0.4 ns after a clock edge, like th
 above. The three other testmode runs finished. test_short and test_step stay pending at
 slow_cold with this reason.
 
+With the merged core
+--------------------
+
+Merging the drawn core's parallel fingers and cfia_amp's parallel units (note Simulation
+time) leaves the circuit's equations as they were, but not the rounding of their sums, so
+every run took another path through its clock edges. In the clean CI run of commit da1b818
+on 2026-12-24, seven of the eight modulator runs ended at their stop time, and slow_cold at
+-9 mV stopped at 38.5942 us, 0.45 ns after a falling clock edge. The slow_cold testmode run
+now stops at 61.0942 us, also 0.45 ns after a falling edge, in the step window after the
+short count; the three other testmode runs finished. The rows that the two runs feed at
+slow_cold (mean, chopper_period, cfia_reset_common_mode, test_short and test_step) are
+pending with this reason.
+
 Repeated time point
 -------------------
 

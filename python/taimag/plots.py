@@ -1,4 +1,3 @@
-import csv
 import math
 import os
 import sys
@@ -35,17 +34,6 @@ def find(runs, *parts):
     if len(found) != 1:
         raise PlotError(f"{os.path.join(*parts)}: {len(found)} copies in the run folders")
     return found[0]
-
-
-def read_values(runs):
-    values = []
-    for run in runs:
-        path = os.path.join(run, "spec", "values.csv")
-        if not os.path.isfile(path):
-            raise PlotError(f"{path}: no such file")
-        with open(path) as handle:
-            values += [(row["row"], row["where"], float(row["value"])) for row in csv.DictReader(handle)]
-    return values
 
 
 def printed(path, name):
@@ -110,18 +98,17 @@ def mean_input(runs, folder):
 
 
 def test_counts(runs, folder):
-    testmode = [run for run in runs if os.path.isdir(os.path.join(run, "spec", "testmode"))]
-    if not testmode:
-        raise PlotError("no testmode run among the run folders")
-    values = read_values(testmode)
+    # a run that stopped prints no count, and signoff then leaves the whole row out of values.csv
+    logs = [find(runs, "testmode", corner, "run.log") for corner in CORNERS]
     figure, axes = pyplot.subplots(figsize=SIZE)
-    for offset, (row, target) in enumerate((("test_short", 128), ("test_step", 160))):
+    for offset, (name, target) in enumerate((("count_short", 128), ("count_step", 160))):
         counts = []
-        for corner in CORNERS:
-            found = [value for name, place, value in values if name == row and place == corner]
-            counts.append(found[0] if found else float("nan"))
+        for log in logs:
+            with open(log) as handle:
+                stopped = "transient stopped at" in handle.read()
+            counts.append(float("nan") if stopped else printed(log, name))
         positions = [index + 0.2 * (2 * offset - 1) for index in range(len(CORNERS))]
-        axes.bar(positions, counts, width=0.4, label=row)
+        axes.bar(positions, counts, width=0.4, label=name)
         for position, count in zip(positions, counts):
             if math.isnan(count):
                 axes.text(position, 102, "no count", rotation=90, fontsize=6, ha="center")

@@ -21,19 +21,15 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
 
 ## Results
 
-The figures are from runs of 2026-12-23 at commit 579162d, with the drawn CFIA core
-extracted in every bench that holds it: `signoff sim signoff/taimag.toml BENCH --corner
-CORNER`, one run a core (the modulator at each polarity, testmode, cfia_dc over its 40
-fixed seeds, and the shorter benches). The clean CI run of commit abb3053 (`.ci/run` on a clean
-clone, SIGNOFF OPEN, 89 minutes on 8 cores) printed the same figures for every row that it
-judged. Rows not
-met, and every part still to be built, are listed in signoff/pending with their reasons.
-'stopped' marks a run that ended with 'timestep too small' before its stop time; the rows
-that it feeds are pending.
+The figures are from the clean CI run of commit da1b818 on 2026-12-24 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores), with the drawn CFIA core extracted and its
+parallel fingers merged in every bench that holds it. Rows not met, and every part still to
+be built, are listed in signoff/pending with their reasons. 'stopped' marks a run that
+ended with 'timestep too small' before its stop time; the rows that it feeds are pending.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | +0.460 / -0.436 | +0.557 / -0.569 | +0.642 / -0.654 | +0.291 / -0.279 | modulator |
+| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | +0.436 / -0.436 | +0.545 / stopped | +0.666 / -0.642 | +0.291 / -0.303 | modulator |
 | power (mW) | 1.1 at tt | 0.717 | | | | modulator |
 | noise (nV/rtHz, estimate from .noise) | 30 | 18.7 | 18.2 | 23.0 | 15.2 | noise |
 | cfia_pm / cfia_cm_pm (deg) | 55 | 80.7 / 67.0 | 81.9 / 69.1 | 81.1 / 64.7 | 77.8 / 64.6 | cfia_loop |
@@ -41,8 +37,8 @@ that it feeds are pending.
 | ota2_pm / ota2_cm_pm (deg) | 60 | 69.3 / 79.5 | 67.3 / 78.1 | 70.9 / 79.6 | 68.2 / 80.0 | ota2_loop |
 | startup, core current (uA) | 5 | 12.3 | 7.6 | 13.3 | 11.5 | startup |
 | test_short / test_step (ones in 256) | 128 / 160, +-5 | 128 / 161 | stopped | 128 / 161 | 128 / 160 | testmode |
-| offset_mc (uV, 40 samples) | 60 | | -6.9 to 9.1 | -14.2 to 12.0 | | cfia_dc |
-| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | 19.822 to 20.187 | 19.835 to 20.136 | | cfia_dc |
+| offset_mc (uV, 40 samples) | 60 | | -4.9 to 10.3 | -12.2 to 14.7 | | cfia_dc |
+| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | 19.840 to 20.170 | 19.865 to 20.112 | | cfia_dc |
 
 The project's own rows, which guard findings of the design review and the architecture's
 budgets:
@@ -51,19 +47,18 @@ budgets:
 |---|---|---|---|---|---|---|
 | clock_gap (ns) | 2 | 2.94 | 4.23 | 3.91 | 2.22 | clkgen |
 | test_step_level (mV) | 4.365 to 4.635 | 4.495 | 4.489 | 4.450 | 4.545 | testmux |
-| chopper_period (clocks) | 32 | 32.0 | 32.0 | 32.0 | 32.0 | modulator |
-| cfia_reset_common_mode (mV, worse polarity) | 50 | 39.3 | 42.3 | 32.7 | 37.6 | modulator |
+| chopper_period (clocks) | 32 | 32.0 | 32.0 at +9 mV, stopped at -9 mV | 32.0 | 32.0 | modulator |
+| cfia_reset_common_mode (mV, worse polarity) | 50 | 39.3 | 42.3 at +9 mV, stopped at -9 mV | 32.7 | 37.7 | modulator |
 | cfia_loop_gain (dB) | 55 | 57.2 | 61.5 | 49.0 | 56.3 | cfia_loop |
 | ota1_dc_gain / ota2_dc_gain (dB) | 66 / 50 | 71.6 / 72.1 | 73.0 / 73.9 | 67.0 / 65.0 | 74.2 / 74.9 | ota1_loop, ota2_loop |
 | ota1_settling / ota2_settling / int2_sampling (%) | 0.1 / 1 / 1 | | 0.033 / 0.0005 / 0.003 | | | ota_settling |
 
-The model, the logic and its flow, from runs on a clean clone of commit 3513a69 on
-2026-12-23 (`signoff sim signoff/taimag.toml BENCH --corner CORNER`):
+The model, the logic and its flow, from the same run:
 
 | row | limit | tt | slow_hot | bench |
 |---|---|---|---|---|
-| model_sndr (dB, -6 dBFS in 25 kHz; stretch 58) | 53 | 64.60 | 63.28 | model |
-| model_agree (%FS, model minus transistors at +9 mV) | +-1 | 0.000 | +0.097 | model |
+| model_sndr (dB, -6 dBFS in 25 kHz; stretch 58) | 53 | 64.60 | 63.42 | model |
+| model_agree (%FS, model minus transistors at +9 mV) | +-1 | +0.036 | +0.048 | model |
 | logic_bench, logic_reset (failures, unknown outputs) | 0, 0 | 0, 0 | | logic_bench |
 | flow_route, flow_derate | 0, 5 % | 0, 5 % | | logic_flow |
 | flow setup / hold slack, slow and fast (ns) | 0 | slow 37.236 / 0.791, fast 37.616 / 0.210 | | logic_flow |
@@ -71,18 +66,22 @@ The model, the logic and its flow, from runs on a clean clone of commit 3513a69 
 The datasheet (doc/datasheet.rst) gives every row with its margin, and its plots. The same
 short benches at four crossings outside the locked corners are in the note Crossings of the
 corners. The drawn CFIA core passes DRC and LVS in its own configuration
-(signoff/cfia_core.toml). A whole-circuit clock costs about 4.1 s of one core at tt (the
-timed 64-clock run in the note Simulation time) on the machines of the earlier runs, and
-8.4 s on the machine of 2026-12-23's later runs.
+(signoff/cfia_core.toml). The clean CI run of commit da1b818 took 90 minutes on 8 cores:
+69 minutes of spec check, in which the modulator runs took 1229 to 1334 s and the testmode
+runs that finished 2408 to 2572 s, and 20 minutes for the planted faults (note Simulation time). That is
+within the 120 minutes of CI and over the 60 minutes aimed at.
 
 Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
 bias start-up injector on the wrong node (startup), a chopper gate with its clock phases
 swapped in the layout script (LVS of cfia_core), the count window latching one sample short
 (logic_bench) and int1's integrating capacitors drawn at half size (model_sndr). The last
 runs only with `signoff run --release`, because its whole-circuit model run would add about
-40 minutes to each CI run. Applied with patch to a clean clone of commit 3513a69, it made the
+25 minutes to each CI run. Applied with patch to a clean clone of commit 3513a69, it made the
 model bench print 43.65 dB at slow_hot and the logic fault made logic_bench print 42631
-failures (`signoff sim`, 2026-12-23).
+failures (`signoff sim`, 2026-12-23). In the clean CI run of commit da1b818 the layout and
+logic faults were caught. The start-up fault failed the startup row at slow_cold, but its
+runs at tt and fast_cold stopped with 'timestep too small', which signoff counts as an
+error and not as a caught fault, so it stands in signoff/pending as a listed miss.
 
 ## Use
 

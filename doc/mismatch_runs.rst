@@ -10,8 +10,11 @@ Runs
 
 The runs of 2026-12-23 were `make mismatch MISMATCH_CORNERS=CORNER MISMATCH_POLARITIES=1
 MISMATCH_JOBS=2` on the circuits of commit 80877f7, one for each slow corner side by side,
-at +9 mV only. At about 38 minutes a run on this day's machine, the set did not fit the
-session, and both were stopped after 70 minutes. These are all the runs that ended.
+at +9 mV only, with Magic's netlist of the drawn core. At about 38 minutes a run on this
+day's machine, the set did not fit the session, and both were stopped after 70 minutes.
+These are all the runs that ended. Since commit da1b818 the core's fingers are merged and
+cfia_amp's parallel units are written with m, so the same seeds draw other values and
+these samples are not repeated by a new run.
 
 .. list-table::
    :header-rows: 1

@@ -278,10 +278,13 @@ The clean CI run of commit da1b818 (`.ci/run` on a clean clone with an empty HOM
 2026-12-24) took 89.6 minutes of wall time: set-up and the cfia_core configuration in
 about 2 minutes, 4125 s in taimag's spec check and 1215 s for the planted faults. The eight
 modulator runs took 1229 to 1334 s of transient analysis each (4.1 to 4.4 s a running
-clock), and the one that stopped 2110 s; the testmode runs that finished took 2408 to
-2572 s (4.1 to 4.4 s a clock), and the slow_cold one 3272 s to its stop; the model bench's
-whole-circuit runs took 1232 and 1127 s. The short benches, with 84 cfia_dc runs, took
-about 3 minutes of wall time between the modulator and testmode runs. The planted start-up
+clock), and the one that stopped ran 1056 s of wall time to its stop; the testmode runs
+that finished took 2408 to 2572 s (4.1 to 4.4 s a clock), and the slow_cold one ran 1637 s
+to its stop; the model bench's whole-circuit runs took 1232 and 1127 s. The short
+benches, with 84 cfia_dc runs, took about 4 minutes of wall time between the modulator and
+testmode runs. For a run that stops, ngspice reports about twice its wall time as
+transient analysis time (2110 and 3272 s for these two), so stopped runs are given here by
+the times of their run folders' files. The planted start-up
 fault reruns the startup bench at four corners, and its runs took about 20 minutes, as long
 as the whole fault check. The run is within the 120 minutes of CI and over the 60 minutes
 aimed at.

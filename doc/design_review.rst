@@ -55,7 +55,9 @@ into the plan, the run or test that covers it, and its status.
        way), raw offset sigma 0.63 mV (cfia_dc, extracted core, 2026-12-23); open for the
        modulator: of the make mismatch runs at +9 mV (2026-12-23, stopped after 70
        minutes), sample 1 reads +3.29 %FS at slow_hot and +2.94 %FS at slow_cold, and samples
-       2 and 3 at slow_cold stopped with 'timestep too small' (note Modulator over mismatch)
+       2 and 3 at slow_cold stopped with 'timestep too small' (note Modulator over mismatch).
+       On the merged netlist of commit da1b818 (2026-12-24), eight samples at slow_hot and
+       +9 mV read -0.024 to +2.762 %FS, all within 3; slow_cold and -9 mV not run
    * - R6
      - TGs at int2's input see about 0.54 V, where their on-resistance rises steeply at
        slow_cold.

@@ -57,3 +57,40 @@ Not yet made. The candidates are a larger ota1 input pair, whose offset the budg
 yet bound, and an int1 that samples its OTA offset in ph1 (correlated double sampling).
 Either changes the architecture and needs its review first. Until then the mean rows hold
 on the nominal circuit only, and this note keeps the miss.
+
+Runs on the merged netlist
+--------------------------
+
+`make mismatch MISMATCH_CORNERS=slow_hot MISMATCH_POLARITIES=1 MISMATCH_JOBS=5` on the
+circuits of commit da1b818 (run at commit 72fa351, 2026-12-24), five runs at a time beside
+the end of a CI run, at +9 mV only. Every run ended at its stop time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - slow_hot, error (%FS)
+   * - nominal
+     - +0.666
+   * - 1
+     - +0.218
+   * - 2
+     - +1.345
+   * - 3
+     - +1.550
+   * - 4
+     - +0.497
+   * - 5
+     - +0.545
+   * - 6
+     - -0.024
+   * - 7
+     - +2.762
+   * - 8
+     - +0.896
+
+Every sample holds the 3 %FS of the mean row, sample 7 with 0.24 %FS left. Mismatch moves
+the mean by -0.69 to +2.10 %FS from the nominal run, more than the CFIA's offset and gain
+spread account for (14.7 uV and 0.6% at most over its 40 samples, about 0.1 and 0.6 %FS), so
+the larger part comes from the modulator. That part was not traced. slow_cold and -9 mV
+were not run in this session.

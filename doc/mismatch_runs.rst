@@ -91,6 +91,7 @@ the end of a CI run, at +9 mV only. Every run ended at its stop time.
 
 Every sample holds the 3 %FS of the mean row, sample 7 with 0.24 %FS left. Mismatch moves
 the mean by -0.69 to +2.10 %FS from the nominal run, more than the CFIA's offset and gain
-spread account for (14.7 uV and 0.6% at most over its 40 samples, about 0.1 and 0.6 %FS), so
+spread account for (14.7 uV and 0.7% at most over its 40 samples at slow_hot, about 0.1 and
+0.35 %FS at +9 mV), so
 the larger part comes from the modulator. That part was not traced. slow_cold and -9 mV
 were not run in this session.

@@ -63,7 +63,8 @@ Runs on the merged netlist
 
 `make mismatch MISMATCH_CORNERS=slow_hot MISMATCH_POLARITIES=1 MISMATCH_JOBS=5` on the
 circuits of commit da1b818 (run at commit 72fa351, 2026-12-24), five runs at a time beside
-the end of a CI run, at +9 mV only. Every run ended at its stop time.
+the end of a CI run, at +9 mV only. Every run ended at its stop time, after 1134 to 1250 s of transient analysis
+(301 running clocks, 3.8 to 4.2 s a clock).
 
 .. list-table::
    :header-rows: 1

@@ -272,7 +272,8 @@ most one other run.
 
 The testmode bench drives its nine count bits and TDONE into analog nodes through a
 dac_bridge. A 113-clock copy of it at tt with only TDONE bridged took the same 69 627 time
-points and 225 577 iterations as the bench, so the bridges cost nothing and stay.
+points and 225 577 iterations as the bench (443 s of transient analysis for either, 3.9 s a
+running clock), so the bridges cost nothing and stay.
 
 The clean CI run of commit da1b818 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 2026-12-24) took 89.6 minutes of wall time: set-up and the cfia_core configuration in

@@ -29,10 +29,10 @@ build/digital.vvp: tb/digital_cosim.sv $(RTL)
 
 setup: tools $(VENV)/ready build/digital.vvp
 
+# both polarities from the rows' at
 sim: setup
-	signoff sim signoff/taimag.toml modulator --corner tt
-	signoff sim signoff/taimag.toml modulator --corner tt --at polarity=-1
-	@grep -h '^mean' build/signoff/taimag.sim.modulator/spec/modulator/tt*/run.log
+	signoff sim signoff/taimag.toml modulator --corner tt -j 2
+	@grep -H -E '^(mean|err_pct|model_mean|agree_pct) ' build/signoff/taimag.sim.modulator/spec/modulator/tt_*/command.log
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests

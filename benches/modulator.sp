@@ -51,7 +51,7 @@ set num_threads=1
 * leave trtol at 1, which xspice sets, and cap the step at 1 ns: a longer step across a clock
 * edge, rejected for its error, makes ngspice retry from a solution that the osdi models blew up
 let period = 156.25e-9
-let stop = 2e-6 + (32 + 256) * period + 10e-9
+let stop = 2e-6 + (16 + 256) * period + 10e-9
 let start = stop - 256 * period
 tran 1n $&stop 0 1n
 * print no figure from a run that stopped short

@@ -119,11 +119,6 @@ def test_missing_column(tmp_path):
         bitstream.measure(str(path))
 
 
-def test_main_fails_without_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bitstream.main(["modulator"]) != 0
-
-
 def test_data_lead(tmp_path):
     path = write_record(tmp_path / "run.data", quarter_pattern(320), settle=10e-9, points=320)
     lead = bitstream.lead_of(str(path))

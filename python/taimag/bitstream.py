@@ -1,5 +1,4 @@
 import os
-import sys
 
 import numpy
 
@@ -106,36 +105,20 @@ def polarity_of(record):
     return values[0]
 
 
-def measure(path):
-    record = read_record(path)
+def mean_of(record):
     bits = sample_bits(record["time"], record["v(clk)"], record["v(bs)"])
     mean = triangular_mean(bits)
     error = (mean - 0.5 * polarity_of(record)) * 100.0
     return mean, error
 
 
-def lead_of(path):
-    record = read_record(path)
+def lead_in(record):
     return data_lead(record["time"], record["v(clk)"], record["v(bs)"], record[PHASE])
 
 
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python -m taimag.bitstream STEM", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        path = os.path.join(folder, arguments[0] + ".data")
-        mean, error = measure(path)
-        lead = lead_of(path)
-    except BitstreamError as error:
-        print(f"bitstream: {error}", file=sys.stderr)
-        return 1
-    print(f"mean = {mean:.6f}")
-    print(f"err_pct = {error:.4f}")
-    print(f"bs_lead_ns = {lead * 1e9:.3f}")
-    return 0
+def measure(path):
+    return mean_of(read_record(path))
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+def lead_of(path):
+    return lead_in(read_record(path))

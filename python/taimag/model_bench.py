@@ -8,12 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from taimag import bitstream, spectrum
+from taimag import spectrum
 from taimag.model import Parameters, dc_mean, sine_bits
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 156.25e-9
-SETTLE = 32
+SETTLE = 16
 SINE_PEAK = 9e-3
 BAND = 25e3
 RAW_OFFSET_SIGMA = 1e-3
@@ -26,7 +26,6 @@ BLOCK_DECKS = {
     "ota1_loop": "benches/ota1_loop.sp",
     "ota2_loop": "benches/ota2_loop.sp",
 }
-MODULATOR_DECK = "benches/modulator.sp"
 
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|no such vector|is not a valid .* line|undefined parameter|unable to open|cannot open|"
@@ -43,6 +42,7 @@ class BenchError(Exception):
 class Run:
     figures: dict
     cpu: float
+    transient: float
 
 
 def report(name, value):
@@ -123,7 +123,7 @@ def compose(title, body, extra=()):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *extra, *timed, ".end", ""])
 
 
-def simulate(name, text, folder):
+def run_deck(name, text, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -143,11 +143,19 @@ def simulate(name, text, folder):
         match = FIGURE.match(line)
         if match:
             figures[match[1].lower()] = match[2]
-    run = Run(figures, cpu)
     transient = TRANSIENT_TIME.findall(output)
-    if transient and float(transient[-1]) > 0:
-        report(f"{name}_tran_s", float(transient[-1]))
-    report(f"{name}_cpu_s", cpu)
+    return Run(figures, cpu, float(transient[-1]) if transient else 0.0)
+
+
+def report_cost(name, run):
+    if run.transient > 0:
+        report(f"{name}_tran_s", run.transient)
+    report(f"{name}_cpu_s", run.cpu)
+
+
+def simulate(name, text, folder):
+    run = run_deck(name, text, folder)
+    report_cost(name, run)
     return run
 
 
@@ -284,22 +292,6 @@ def block_figures(folder):
     return parameters
 
 
-def transistor_mean(folder):
-    body = body_of(MODULATOR_DECK, folder)
-    run = simulate("modulator", compose("modulator", body, [".param polarity=1"]), folder)
-
-    # the deck prints its power only from a run that reached its stop time
-    power = figure(run, "modulator", "power_mw")
-    try:
-        mean, error = bitstream.measure(str(folder / "modulator.data"))
-    except bitstream.BitstreamError as problem:
-        raise BenchError(f"modulator: {problem}")
-    report("transistor_mean", mean)
-    report("transistor_err_pct", error)
-    report("transistor_power_mw", power)
-    return mean
-
-
 def write_curves(folder, parameters, bits):
     # spectrum and transfer for the datasheet
     frequency, power = spectrum.power_dbfs(bits, parameters.clock)
@@ -313,36 +305,36 @@ def write_curves(folder, parameters, bits):
             handle.write("%d %.6f\n" % (millivolts, dc_mean(parameters, millivolts * 1e-3, settle=SETTLE)))
 
 
-def main():
+def run_folder():
+    folder = Path(environment("DIR"))
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+    return folder
+
+
+def run_bench(label, work):
     started = time.monotonic()
     try:
-        folder = Path(environment("DIR"))
-        if not folder.is_dir():
-            raise BenchError(f"{folder}: no such folder")
-        volts = number("VEXC") * number("DR_FS")
-
-        # model parameters from this corner's blocks
-        parameters = block_figures(folder)
-
-        # sndr with the ripple of a 3-sigma raw offset
-        # take the budget's raw offset sigma, because a corner run has no mismatch and its own ripple is near zero
-        ripple = 3 * RAW_OFFSET_SIGMA * parameters.gain
-        report("ripple_sndr_peak_mv", ripple * 1e3)
-        bits, frequency = sine_bits(dataclasses.replace(parameters, ripple=ripple), amplitude=SINE_PEAK)
-        report("sndr_db", spectrum.sndr_db(bits, parameters.clock, BAND, frequency))
-        write_curves(folder, parameters, bits)
-
-        # model against transistors at +9 mV
-        model = dc_mean(parameters, volts, settle=SETTLE, noise=False)
-        report("model_mean", model)
-        transistor = transistor_mean(folder)
-        report("agree_pct", 100 * (model - transistor))
+        work(run_folder())
     except (BenchError, ValueError, spectrum.SpectrumError) as problem:
-        print(f"model bench: {problem}", file=sys.stderr)
+        print(f"{label}: {problem}", file=sys.stderr)
         return 1
     report("total_s", time.monotonic() - started)
     return 0
 
 
+def model_figures(folder):
+    # model parameters from this corner's blocks
+    parameters = block_figures(folder)
+
+    # sndr with the ripple of a 3-sigma raw offset
+    # take the budget's raw offset sigma, because a corner run has no mismatch and its own ripple is near zero
+    ripple = 3 * RAW_OFFSET_SIGMA * parameters.gain
+    report("ripple_sndr_peak_mv", ripple * 1e3)
+    bits, frequency = sine_bits(dataclasses.replace(parameters, ripple=ripple), amplitude=SINE_PEAK)
+    report("sndr_db", spectrum.sndr_db(bits, parameters.clock, BAND, frequency))
+    write_curves(folder, parameters, bits)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_bench("model bench", model_figures))

@@ -86,8 +86,10 @@ def mean_input(runs, folder):
         pairs = [(x, 100 * (y - x / FULL_SCALE_MV)) for x, y in zip(data["input_mv"], data["mean"])
                  if abs(x) <= PLOTTED_MV]
         line, = axes.plot([x for x, _ in pairs], [y for _, y in pairs], label=f"model, {corner}")
-        transistors = printed(find(runs, "model", corner, "command.log"), "transistor_err_pct")
-        axes.plot([9], [transistors], "o", color=line.get_color(), label=f"transistors, {corner}")
+        inputs = [9 * sign for sign in (1, -1)]
+        transistors = [printed(find(runs, "modulator", f"{corner}_polarity_{sign}", "command.log"), "err_pct")
+                       for sign in (1, -1)]
+        axes.plot(inputs, transistors, "o", color=line.get_color(), label=f"transistors, {corner}")
     axes.axhspan(-3, 3, color="0.9", zorder=0)
     axes.set_xlabel("bridge output (mV)")
     axes.set_ylabel("mean error (%FS)")

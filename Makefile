@@ -29,10 +29,11 @@ build/digital.vvp: tb/digital_cosim.sv $(RTL)
 
 setup: tools $(VENV)/ready build/digital.vvp
 
-# both polarities from the rows' at
+# both polarities from the rows' at; print the means even where a row misses
 sim: setup
-	signoff sim signoff/taimag.toml modulator --corner tt -j 2
-	@grep -H -E '^(mean|err_pct|model_mean|agree_pct) ' build/signoff/taimag.sim.modulator/spec/modulator/tt_*/command.log
+	@signoff sim signoff/taimag.toml modulator --corner tt -j 2; status=$$?; \
+	  grep -H -E '^(mean|err_pct|model_mean|agree_pct) ' build/signoff/taimag.sim.modulator/spec/modulator/tt_*/command.log || status=1; \
+	  exit $$status
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests

@@ -123,6 +123,10 @@ each bench printed 'transient stopped ... no figure printed' and nothing else; t
 run to 2.5 us, before TDONE rises, printed 'tdone did not rise twice' and no count. Each
 run then gave no value, which fails its rows.
 
+The modulator bench is now a command around the same deck, which exits non-zero on the
+deck's message and prints nothing; the same check on 2026-12-24, with the tran line
+stopped at 2.5 us, is in the note Model, Modulator bench.
+
 Noise on the sparse solver
 --------------------------
 

@@ -162,10 +162,11 @@ The whole-circuit runs of that session, each one core beside five to nine other 
      - 2439 and 3460 s to the stop
      -
 
-The model bench adds two whole-circuit runs at +9 mV (tt and slow_hot), which start beside
-the testmode runs. Its planted fault would rerun the model bench at slow_hot, a third
-whole-circuit run of about 25 minutes at the speed of the clean run of abb3053, after the
-other faults, so that fault is marked to run only with `signoff run --release`.
+The model bench then added two whole-circuit runs at +9 mV (tt and slow_hot), which
+started beside the testmode runs, and its planted fault would have rerun a third, of about
+25 minutes, so that fault ran only with `signoff run --release`. The model bench now holds
+no whole-circuit run: model_agree reads the modulator bench's own runs, and the fault
+reruns about one minute of block decks (see the note Model, Figures).
 
 Device loads and run length
 ---------------------------
@@ -183,11 +184,12 @@ Three changes cut the work without changing the circuit:
   core): 22 MOS in place of Magic's 104, and 40 rppd in place of 44.
 - cfia_amp's parallel units (sinks, CMFB sinks, first-stage loads and second-stage
   sources) are written as one instance with m, 18 MOS fewer.
-- The modulator bench settles for 32 clocks after reset in place of 64, so a run is 301
-  running clocks. In the two 333-clock records of the model bench at commit 3513a69 (+9
-  mV), the triangular mean over a window that starts 16, 24, 32 or 48 clocks after reset
-  differs from the mean over the last 256 clocks by 0.012 %FS or less (50.448 against
-  50.460 % at tt, 50.630 to 50.654 against 50.642 % at slow_hot).
+- The modulator bench settles for 16 clocks after reset in place of 64, so a run is 285
+  running clocks (it settled for 32, 301 clocks, in the runs of commit da1b818). In the
+  two 333-clock records of the model bench at commit 3513a69 (+9 mV), the triangular
+  mean over a window that starts 16, 24, 32 or 48 clocks after reset differs from the
+  mean over the last 256 clocks by 0.012 %FS or less (50.448 against 50.460 % at tt,
+  50.630 to 50.654 against 50.642 % at slow_hot).
 
 The runs that measured them were 25-clock copies of the modulator bench at tt and +9 mV
 (2 us of ramp and reset and 12 clocks), on 2026-12-23, with ngspice run on the deck that

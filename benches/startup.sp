@@ -1,8 +1,15 @@
 startup
 .include circuit/cfia.sp
 
-.param ramp=1u
-.param pull=0
+* solve with sparse 1.3: under klu, runs with the bias core off stopped at the corners of
+* the ramp and of the release, and runs with free cfia outputs took 50 times as long
+.option sparse
+
+* case times for the control block, from the case's ramp and pull
+.csparam ramp={ramp}
+.csparam t_core={ramp + 20u}
+.csparam t_end={ramp + 40u}
+.csparam t_stop={ramp + 40.5u}
 
 * supply ramp
 * drive the chip supply directly, because 0.2 ohm in series took 28000 steps on the 1 ms ramp
@@ -57,66 +64,26 @@ slow_n outn 0 pull_low 0 pull_switch
 .control
 set num_threads=1
 
-* worst-of figures start failing and count only finished cases
-set finished = 0
-set i_core_worst = 0
-set cm_error_worst = 1000
-foreach ramp 1e-6 1e-3
-  foreach pull 0 1 2
-    alterparam ramp = $ramp
-    alterparam pull = $pull
-    reset
-    let t_core = $ramp + 20e-6
-    let t_end = $ramp + 40e-6
-    let t_stop = t_end + 0.5e-6
-    * step at most ramp/10000: the cfia leaves its outputs-high state near 0.66 V on the
-    * 1 ms ramp in a fast snap, where ramp/500 stopped at fast_cold and ramp/5000 at slow_cold
-    let t_max = $ramp / 10000
-    if t_max < 20e-9
-      let t_max = 20e-9
-    end
-    let t_last = 0
-    tran 10n $&t_stop 0 $&t_max
-    let t_last = time[length(time) - 1]
-    let core = -1
-    let outp_end = 0
-    let outn_end = 0
-    meas tran core find @n.xbias.xmn2.nsg13_lv_nmos[ids] at=$&t_core
-    meas tran outp_end find v(outp) at=$&t_end
-    meas tran outn_end find v(outn) at=$&t_end
-    if t_last ge t_stop - 1e-9 and core gt 0
-      let core_ua = core * 1e6
-      let cm_mv = abs((outp_end + outn_end) / 2 - 0.30) * 1000
-      echo "case ramp $ramp pull $pull: finished, core $&core_ua uA, output common-mode error $&cm_mv mV"
-      if $finished = 0
-        set i_core_worst = "$&core_ua"
-        set cm_error_worst = "$&cm_mv"
-      else
-        let worst = $i_core_worst
-        if core_ua lt worst
-          set i_core_worst = "$&core_ua"
-        end
-        let worst = $cm_error_worst
-        if cm_mv gt worst
-          set cm_error_worst = "$&cm_mv"
-        end
-      end
-      let count = $finished + 1
-      set finished = "$&count"
-    else
-      echo "case ramp $ramp pull $pull: stopped at $&t_last s of $&t_stop s"
-    end
-    destroy all
-  end
+* step at most ramp/10000: the cfia leaves its outputs-high state near 0.66 V on the
+* 1 ms ramp in a fast snap, where ramp/500 stopped at fast_cold and ramp/5000 at slow_cold
+let t_max = ramp / 10000
+if t_max < 20e-9
+  let t_max = 20e-9
 end
+tran 10n $&t_stop 0 $&t_max
 
-echo "cases_finished = $finished"
-if $finished = 6
-  echo "i_core_ua = $i_core_worst"
-  echo "cm_error_mv = $cm_error_worst"
+* figures only from a run that reached its stop time
+let t_last = time[length(time) - 1]
+if t_last ge t_stop - 1e-9
+  meas tran core find @n.xbias.xmn2.nsg13_lv_nmos[ids] at=$&t_core
+  meas tran outp_end find v(outp) at=$&t_end
+  meas tran outn_end find v(outn) at=$&t_end
+  let i_core_ua = core * 1e6
+  let cm_error_mv = abs((outp_end + outn_end) / 2 - 0.30) * 1000
+  echo "i_core_ua = $&i_core_ua"
+  echo "cm_error_mv = $&cm_error_mv"
 else
-  echo "i_core_ua = 0"
-  echo "cm_error_mv = 1000"
+  echo "stopped at $&t_last s of $&t_stop s"
 end
 .endc
 .end

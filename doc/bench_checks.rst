@@ -17,8 +17,8 @@ first landing).
      - ripple windows start and end on edges measured on the bench's own chopper waveform
      - a failed edge measure fails the ripple figures
    * - startup
-     - every one of the six cases reaches its stop time and its core current is measured
-     - i_core_ua = 0 and cm_error_mv = 1000, with cases_finished below 6
+     - the run's one case reaches its stop time, 40.5 us after the supply ramp ends
+     - no i_core_ua and no cm_error_mv
    * - noise
      - output common mode within 50 mV of 0.3 V, output offset within 50 mV, supply
        current 150 to 500 uA, bias core current above 5 uA
@@ -162,14 +162,14 @@ noise deck sets ``.options sparse``, which overrides it. Runs at tt with
 Start-up cases and the 1 ms ramp stall
 --------------------------------------
 
-The startup bench runs six cases, a 1 us and a 1 ms supply ramp, each with the CFIA
-outputs free, pulled to the supply or pulled to ground until 1 us after the ramp. A case
-counts only when its transient reaches its stop time and the core current 20 us after
-the ramp is measured. The worst-of figures start from failing values and take the first
-finished case, then the worse of each later one. Unless all six cases finish, the bench
-prints i_core_ua = 0. The landed bench started from 1e6 uA and kept a failed measure's
-old value, so at fast_cold a 1 ms case that stopped at 362 us still printed the 11.5 uA
-of the 1 us cases.
+The startup bench covered six cases, a 1 us and a 1 ms supply ramp, each with the CFIA
+outputs free, pulled to the supply or pulled to ground until 1 us after the ramp. Until
+it ran one case a run (Start-up cases one a run, below), it looped over the six in one
+deck and printed the worst. A case counted only when its transient reached its stop time
+and the core current 20 us after the ramp was measured; the worst-of figures started
+from failing values, and unless all six cases finished, the bench printed i_core_ua = 0.
+The landed bench started from 1e6 uA and kept a failed measure's old value, so at
+fast_cold a 1 ms case that stopped at 362 us still printed the 11.5 uA of the 1 us cases.
 
 Failure. At fast_cold the 1 ms ramp stopped at 362 us with 'timestep too small' on the
 sparse solver, naming the supply node, with the supply at 0.48 V. The bias core had
@@ -222,10 +222,304 @@ In the bench itself on KLU, with the 0 V feed and the 2 us step, the same case s
 stopped at 364.8 us, so one change is not enough.
 
 Fix. The bench drives the chip supply directly and steps at most ramp/5000, 0.2 us on the
-1 ms ramp. All six cases then finish at every corner, and the whole bench takes about
-30 s. The circuits are unchanged. The CFIA outputs sitting at the supply until 0.45 V and
-then dropping to 0.07 V are the CFIA's own power-up behaviour and are left to the CFIA
-work. The bench still judges the outputs 40 us after the ramp.
+1 ms ramp (ramp/10000 since, see the CFIA design notes, Start-up run stop). All six cases
+then finish at every corner, and the whole bench takes about 30 s. The circuits are
+unchanged. The CFIA outputs sitting at the supply until 0.45 V and then dropping to 0.07 V
+are the CFIA's own power-up behaviour and are left to the CFIA work. The bench still
+judges the outputs 40 us after the ramp.
+
+Start-up cases one a run
+------------------------
+
+The startup bench runs one case a run. signoff passes ``ramp`` (1e-6 or 1e-3 s) and
+``pull`` (0 outputs free, 1 pulled to the supply, 2 pulled to ground, released 1 us after
+the ramp) to the deck as parameters, from the ``at`` of the startup row, so each corner
+has six runs. A run prints i_core_ua, mn2's drain current 20 us after the ramp ends, and
+cm_error_mv, the CFIA output common-mode error abs((OUTP + OUTN)/2 - 0.30 V) 40 us after
+it, only when its transient reached its stop time 40.5 us after the ramp; a run that stops
+prints neither, and signoff counts the ngspice error. The project row
+startup_cfia_common_mode holds cm_error_mv to 50 mV in every case (the design review's
+finding R53).
+
+Solver. The deck sets ``.option sparse``, which overrides the configuration's klu, as the
+noise deck does (Noise on the sparse solver). Under KLU the same deck met two numerical
+failures that sparse 1.3 does not meet, neither of them the circuit's. With the planted
+start-up fault, where the bias core stays off and the CFIA has no bias, four 1 us runs
+stopped with 'timestep too small' at a corner of a source: at tt with the outputs free (at
+1 us, the ramp's end) and pulled to ground (at 2 us, the release), at fast_cold free (1
+us) and pulled to the supply (2.01 us), so signoff read errors where the row should fail.
+On the clean circuit at tt the runs with free outputs converged at no step longer than
+about 13 ns once the CFIA had settled, where the runs with pulled outputs took the full 20
+ns or 100 ns step with the same node voltages to 0.1 uV: every longer step took the retry
+limit of iterations and was rejected. A 6 us copy of the tt 1 us free case took 28906
+iterations under KLU, 1108 with the outputs pulled to the supply, and 854 under sparse;
+raising abstol to 1e-10 also gave 962, but did not carry the faulty runs through. On
+sparse every clean figure below equals the KLU figure to the six digits printed, and all
+48 runs finish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver
+     - clean runs, outputs free, 1 us / 1 ms ramp (s)
+     - clean runs, outputs pulled (s)
+     - faulty runs
+   * - KLU
+     - tt 167 / 663, slow_cold 14 / 261, slow_hot 24 / 262, fast_cold 148 / 1009
+     - 3 to 20
+     - four of 24 stop
+   * - sparse 1.3
+     - 3 to 4 / 16 to 18
+     - 3 to 18
+     - 24 of 24 finish
+
+The KLU runs were made before the deck set ``.option sparse``, with
+``signoff sim signoff/taimag.toml startup --corner tt,slow_cold,slow_hot,fast_cold -j 2``
+on 2026-12-24, beside other workers' runs (load 5 to 6 on 8 cores).
+
+Figures. ``signoff sim signoff/taimag.toml startup --corner tt,slow_cold,slow_hot,fast_cold
+-j 2`` at commit 5a49d11 on 2026-12-24, on the schematic with the drawn core extracted,
+clean and in a copy with tests/faults/bias_startup_node.patch applied by ``patch -p1``.
+Each set of 24 runs took 131 s (clean) and 135 s (fault) of wall time on two cores of an
+otherwise quiet machine; a run's time is its run folder's, from deck to log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp
+     - pull
+     - i_core_ua
+     - cm_error_mv
+     - time (s)
+     - i_core_ua, fault
+     - cm_error_mv, fault
+     - time (s), fault
+   * - tt
+     - 1 us
+     - free
+     - 12.25
+     - 11.46
+     - 4
+     - 0.0106
+     - 215.8
+     - 4
+   * - tt
+     - 1 us
+     - supply
+     - 12.25
+     - 11.46
+     - 4
+     - 0.0106
+     - 219.9
+     - 4
+   * - tt
+     - 1 us
+     - ground
+     - 12.25
+     - 11.46
+     - 4
+     - 0.0106
+     - 221.3
+     - 4
+   * - tt
+     - 1 ms
+     - free
+     - 12.25
+     - 11.46
+     - 17
+     - 12.25
+     - 11.46
+     - 17
+   * - tt
+     - 1 ms
+     - supply
+     - 12.25
+     - 11.46
+     - 17
+     - 12.25
+     - 11.46
+     - 19
+   * - tt
+     - 1 ms
+     - ground
+     - 12.25
+     - 11.46
+     - 16
+     - 12.25
+     - 11.46
+     - 18
+   * - slow_cold
+     - 1 us
+     - free
+     - 7.579
+     - 15.33
+     - 4
+     - 4.31e-05
+     - 217.4
+     - 4
+   * - slow_cold
+     - 1 us
+     - supply
+     - 7.579
+     - 15.33
+     - 4
+     - 4.31e-05
+     - 213.3
+     - 4
+   * - slow_cold
+     - 1 us
+     - ground
+     - 7.579
+     - 15.33
+     - 4
+     - 4.31e-05
+     - 298.6
+     - 4
+   * - slow_cold
+     - 1 ms
+     - free
+     - 7.579
+     - 15.33
+     - 16
+     - 4.19e-05
+     - 256.6
+     - 18
+   * - slow_cold
+     - 1 ms
+     - supply
+     - 7.579
+     - 15.33
+     - 16
+     - 4.19e-05
+     - 191.2
+     - 17
+   * - slow_cold
+     - 1 ms
+     - ground
+     - 7.579
+     - 15.33
+     - 16
+     - 4.19e-05
+     - 299.9
+     - 17
+   * - slow_hot
+     - 1 us
+     - free
+     - 13.31
+     - 7.804
+     - 4
+     - 13.31
+     - 7.81
+     - 4
+   * - slow_hot
+     - 1 us
+     - supply
+     - 13.31
+     - 7.804
+     - 4
+     - 13.31
+     - 7.81
+     - 4
+   * - slow_hot
+     - 1 us
+     - ground
+     - 13.31
+     - 7.804
+     - 4
+     - 13.31
+     - 7.81
+     - 4
+   * - slow_hot
+     - 1 ms
+     - free
+     - 13.31
+     - 7.804
+     - 16
+     - 13.31
+     - 7.81
+     - 17
+   * - slow_hot
+     - 1 ms
+     - supply
+     - 13.31
+     - 7.804
+     - 17
+     - 13.31
+     - 7.81
+     - 16
+   * - slow_hot
+     - 1 ms
+     - ground
+     - 13.31
+     - 7.804
+     - 16
+     - 13.31
+     - 7.81
+     - 17
+   * - fast_cold
+     - 1 us
+     - free
+     - 11.52
+     - 14.62
+     - 4
+     - 0.00121
+     - 283.1
+     - 4
+   * - fast_cold
+     - 1 us
+     - supply
+     - 11.52
+     - 14.62
+     - 4
+     - 0.00121
+     - 274.1
+     - 4
+   * - fast_cold
+     - 1 us
+     - ground
+     - 11.52
+     - 14.62
+     - 4
+     - 0.00121
+     - 289.3
+     - 4
+   * - fast_cold
+     - 1 ms
+     - free
+     - 11.52
+     - 14.62
+     - 18
+     - 11.52
+     - 14.62
+     - 18
+   * - fast_cold
+     - 1 ms
+     - supply
+     - 11.52
+     - 14.62
+     - 18
+     - 11.52
+     - 14.62
+     - 18
+   * - fast_cold
+     - 1 ms
+     - ground
+     - 11.52
+     - 14.62
+     - 18
+     - 11.52
+     - 14.62
+     - 16
+
+The clean circuit meets both rows in every case, with 7.58 uA at least (slow_cold) against
+the specification's 5 uA and 15.3 mV at most against 50 mV. Within a corner the six cases
+end at the same figures to the digits printed. With the fault, the startup row fails in
+all six cases at slow_cold and in the three 1 us cases at tt and fast_cold, and the
+common-mode row fails in the same 12 runs; at slow_hot, and on the 1 ms ramp at tt and
+fast_cold, the core starts with the fault in place. The fault check reruns the startup row
+at the four corners, 24 runs of at most 19 s here, so on eight cores it should take about
+a minute; the longest run, 2.4 times slower, would take under a minute of the 30 allowed.
 
 Results at the corners
 ----------------------
@@ -234,7 +528,7 @@ Each bench was run from the project root with
 ``signoff sim signoff/taimag.toml BENCH --corner C -j 1``. cfia_dc was run with
 ``--samples 0``, which gives the nominal run, because without it the command runs only
 the 40 mismatch samples of the offset and gain rows. Every figure below is from the
-schematic.
+schematic. The startup figures are in Start-up cases one a run.
 
 .. list-table::
    :header-rows: 1
@@ -245,24 +539,6 @@ schematic.
      - slow_cold
      - slow_hot
      - fast_cold
-   * - startup
-     - cases_finished
-     - 6
-     - 6
-     - 6
-     - 6
-   * - startup
-     - i_core_ua
-     - 12.251
-     - 7.5794
-     - 13.309
-     - 11.519
-   * - startup
-     - cm_error_mv
-     - 4.1963
-     - 8.2772
-     - 3.3375
-     - 8.0688
    * - noise
      - vn_nv (nV/rtHz, estimate)
      - 18.796

@@ -41,7 +41,12 @@ the benches print, against the targets of the sign-off configuration:
 ota_settling at each crossing through `signoff sim sweeps/crossings.toml BENCH --corner
 CROSSING`, with the drawn core extracted, and leaves a log a run in build/crossings/. The
 figures below are from its run on 2026-12-23 at commit 579162d (the benches and circuits
-that it runs are unchanged since). None of this is a sign-off.
+that it runs are unchanged since, but for the startup bench). The startup bench now runs
+one case a run on the sparse solver (Bench checks, Start-up cases one a run); ``signoff
+sim sweeps/crossings.toml startup --corner
+ss_high_supply_cold,ff_low_supply_hot,tt_passives_high,tt_passives_low -j 2`` at commit
+5a49d11 on 2026-12-24 read the same startup figures to the digits below in all six cases
+at every crossing, in 214 s of wall time. None of this is a sign-off.
 
 .. list-table::
    :header-rows: 1

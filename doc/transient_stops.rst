@@ -134,13 +134,15 @@ short count; the three other testmode runs finished. The rows that the two runs 
 slow_cold (mean, chopper_period, cfia_reset_common_mode, test_short and test_step) are
 pending with this reason.
 
-The planted start-up fault met the same stop. With the injector on the wrong node the bias
+The planted start-up fault also stopped. With the injector on the wrong node the bias
 core stays off, and in the same CI run the faulty copy's startup runs at tt and fast_cold
 stopped at the end of the 1 us supply ramp (trouble named at bridge_p), while slow_cold
 finished with 4e-5 uA and failed the row. signoff counts a run that stops as an error, not
-as a failed row, so the fault is not counted as caught; it stays in signoff/pending as a
+as a failed row, so the fault was not counted as caught and stood in signoff/pending as a
 listed miss. With Magic's netlist of the core (clean run of commit abb3053) the same fault
-was caught.
+was caught. Those stops were the KLU solver's: with the startup bench on sparse 1.3 and
+one case a run, all 24 faulty runs finish, and the startup row fails at tt, slow_cold and
+fast_cold (Bench checks, Start-up cases one a run).
 
 Repeated time point
 -------------------

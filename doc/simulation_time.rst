@@ -291,3 +291,115 @@ the times of their run folders' files. The planted start-up
 fault reruns the startup bench at four corners, and its runs took about 20 minutes, as long
 as the whole fault check. The run is within the 120 minutes of CI and over the 60 minutes
 aimed at.
+
+Simulator settings
+------------------
+
+The settings were measured on 25-clock copies of the modulator bench (2 us of ramp and
+reset, then 12 clocks, +9 mV), run with ngspice on the decks that `signoff sim` wrote at
+commit ccdbc0e, tt and slow_cold, on 2026-12-24. The runs of one block ran side by side, so
+times compare only within a block; the iteration and point counts do not depend on the
+load. xtrtol2 is `set xtrtol=2`, tolerances are abstol=1e-10, vntol=1e-5 and chgtol=1e-13
+together, delay is d_cosim's `delay=2e-9`, Newton tolerances are abstol=1e-10 and
+vntol=1e-5 alone, chgtol is chgtol=3e-14 alone and 2 ns is the maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - corner
+     - result
+     - transient time (s)
+     - Newton iterations
+     - accepted / rejected points
+   * - as committed (first block)
+     - tt, slow_cold
+     - finished
+     - 108.2, 107.8
+     - 45 928, 45 655
+     - 14 101, 13 784
+   * - xtrtol2
+     - tt, slow_cold
+     - stopped at 1.48663 us at tt; finished at slow_cold
+     - -, 96.5
+     - -, 40 109
+     - -, 11 544
+   * - tolerances
+     - tt, slow_cold
+     - finished
+     - 89.5, 72.8
+     - 33 696, 32 442
+     - 8976, 8764
+   * - delay
+     - tt, slow_cold
+     - finished
+     - 112.5, 101.6
+     - 46 033, 45 836
+     - 14 153, 13 781
+   * - xtrtol2, tolerances and delay
+     - tt, slow_cold
+     - stopped at 3.20598 and 2.73839 us
+     -
+     -
+     -
+   * - as committed (second block)
+     - tt, slow_cold
+     - finished
+     - 118.9, 134.3
+     - 45 928, 45 655
+     - 14 101 / 3231, 13 784 / 3176
+   * - Newton tolerances
+     - tt, slow_cold
+     - finished
+     - 110.0, 125.1
+     - 43 949, 43 912
+     - 14 092 / 3235, 13 777 / 3162
+   * - 2 ns
+     - tt, slow_cold
+     - finished
+     - 115.4, 122.4
+     - 43 076, 42 656
+     - 12 660 / 3311, 12 327 / 3185
+   * - chgtol
+     - tt, slow_cold
+     - stopped at 1.95572 us at tt; finished at slow_cold
+     - -, 113.9
+     - -, 40 137
+     - -, 11 439 / 2545
+   * - Newton tolerances and 2 ns
+     - tt, slow_cold
+     - finished
+     - 111.6, 126.5
+     - 41 263, 41 019
+     - 12 635 / 3287, 12 339 / 3200
+
+The fastest candidate that finished both, the three tolerances together (27% and 29%
+fewer iterations), was then run as the whole modulator bench at tt and slow_cold at both
+polarities (`signoff sim signoff/taimag.toml modulator --corner tt,slow_cold --at
+polarity=1,-1` on a copy with the option line in the deck). All four runs stopped with
+'timestep too small': tt at +9 mV at 14.2994 us and at -9 mV at 2.73742 us, slow_cold at
++9 mV at 6.33183 us and at -9 mV at 5.23808 us, against one stop in eight at the
+committed settings. The looser charge tolerance lets the step grow into the edges, where
+every rejected step restarts Newton from the rejected solve (note Transient stops), so the
+tolerances are not taken. xtrtol2 and chgtol alone each stopped in one of two short runs,
+and a 2 ns maximum step stopped both fast_cold runs in the earlier attempts, so neither
+is taken. d_cosim's delay changed nothing that was counted.
+
+The Newton tolerances alone, the next candidate that finished both short runs, were run
+the same way on a copy of commit ccdbc0e (2026-12-24, four runs side by side beside five
+other ngspice runs on eight cores). All four finished. They took 583 358 to 592 376
+iterations for 301 running clocks, about 2% fewer a clock than the 25-clock copies of the
+committed deck, and 1414 to 1472 s of transient analysis. The means were +0.436 and
+-0.497 %FS at tt and +0.545 and -0.557 %FS at slow_cold, against +0.436, -0.436, +0.545 and
+a stopped run in the clean CI run of commit da1b818 on the same circuit, so the mean at tt
+and -9 mV moved by 0.061 %FS, more than the 0.05 %FS allowed. They are not taken, and the
+whole-circuit benches keep the committed settings.
+
+The timed 64-clock run of commit ccdbc0e on the machine of these runs (the modulator deck
+stopped 64 clocks after reset, 76.8 running clocks, tt, both polarities side by side on an
+otherwise idle machine, 2026-12-24) took 346.4 and 335.8 s of transient analysis, 152 377
+and 152 318 iterations and 47 014 and 46 966 points, 4.51 and 4.37 s a running clock. Of
+the accepted points after reset, about 170 lie within 10 ns after each edge of the tester
+clock and about one a nanosecond elsewhere, where the 1 ns maximum step sets the step.
+No simulator setting was taken, so a running clock costs what it did; the goal of 75% of
+today's cost is not met.

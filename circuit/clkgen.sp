@@ -5,7 +5,7 @@ xclock_inverter clock_n CLK VDD VSS sg13g2_inv_1 ; drives one nor input
 
 * non-overlap
 * each side waits for the other side's delayed pin to fall, so the gap holds under any load
-xnor1 on1 clock_n PH2D VDD VSS sg13g2_nor2_2 ; drives an inv_4 and the retime clock
+xnor1 on1 clock_n PH2D VDD VSS sg13g2_nor2_2 ; drives an inv_4, the retime clock and four flop gates
 xnor2 on2 CLK PH1D VDD VSS sg13g2_nor2_2
 
 * phase drivers
@@ -15,7 +15,7 @@ xph2b PH2B on2 VDD VSS sg13g2_inv_4 ; 73 fF of switch gates and wire, and the rc
 xph2 PH2 PH2B VDD VSS sg13g2_inv_4 ; 63 fF of switch gates and wire
 
 * delay rc
-* the rc and the gates after it set the gap: 2.22 ns at fast_cold, the corner of least rc
+* the rc and the gates after it set the gap: 2.21 ns at fast_cold, the corner of least rc
 xr1 PH1B slow1 VSS rppd w=0.5u l=55u ; 29 kohm, narrowest rppd for the least area
 xc1 slow1 VSS cap_cmim w=8u l=8u ; 97 fF, tau 2.8 ns with the resistor
 xr2 PH2B slow2 VSS rppd w=0.5u l=55u
@@ -39,11 +39,9 @@ xdn DN DNB VDD VSS sg13g2_inv_2
 * clock the flop from its own inverter, not from the PH1B pin: so clocked, every tt run stopped
 * with 'timestep too small' at a clock edge
 xretime_clock retime_clock on1 VDD VSS sg13g2_inv_1 ; rises as ph1 falls, about 77 ns from each CHOP_D edge
-xmclock_bar_n retime_clock_bar retime_clock VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; four small gates
-xmclock_bar_p retime_clock_bar retime_clock VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.192p ad=0.192p ps=1.88u pd=1.88u
 
 * master latch, open while retime_clock is low
-xmmaster_pass_n master retime_clock_bar CHOP_D VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; 77 ns to settle, smallest
+xmmaster_pass_n master on1 CHOP_D VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; 77 ns to settle, smallest
 xmmaster_pass_p master retime_clock CHOP_D VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 xmmaster_nand_p1 master_bar master VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.192p ad=0.192p ps=1.88u pd=1.88u ; drives the slave node through its pass gate
 xmmaster_nand_p2 master_bar RST_N VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.192p ad=0.192p ps=1.88u pd=1.88u ; reset sets master_bar high
@@ -52,20 +50,20 @@ xmmaster_nand_n1 master_bar master foot VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as
 * and both nodes are high in reset
 xmfoot foot RST_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.222p ad=0.222p ps=2.08u pd=2.08u
 xmmaster_keep_p1 master_keep_p master_bar VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; holds only, smallest
-xmmaster_keep_p2 master retime_clock_bar master_keep_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
+xmmaster_keep_p2 master on1 master_keep_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 xmmaster_keep_n2 master retime_clock master_keep_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 xmmaster_keep_n1 master_keep_n master_bar VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 
 * slave latch, open while retime_clock is high
-* retime_clock_bar lags retime_clock by one inverter, and for that while both latches pass
-* through one device type: CHOP_D is steady 77 ns either side of the edge, so nothing races through
+* on1 leads retime_clock by one inverter, and for that while both latches pass through one
+* device type: CHOP_D is steady 77 ns either side of the edge, so nothing races through
 xmslave_pass_n chop_qn retime_clock master_bar VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.222p ad=0.222p ps=2.08u pd=2.08u ; an inv_4 gate and the keeper
-xmslave_pass_p chop_qn retime_clock_bar master_bar VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.336p ad=0.336p ps=2.84u pd=2.84u
+xmslave_pass_p chop_qn on1 master_bar VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.336p ad=0.336p ps=2.84u pd=2.84u
 xmslave_inverter_n chop_q chop_qn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.222p ad=0.222p ps=2.08u pd=2.08u ; inv_1 sizes into an inv_4 gate
 xmslave_inverter_p chop_q chop_qn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.336p ad=0.336p ps=2.84u pd=2.84u
 xmslave_keep_p1 slave_keep_p chop_q VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; holds only, smallest
 xmslave_keep_p2 chop_qn retime_clock slave_keep_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
-xmslave_keep_n2 chop_qn retime_clock_bar slave_keep_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
+xmslave_keep_n2 chop_qn on1 slave_keep_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 xmslave_keep_n1 slave_keep_n chop_q foot VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u
 xmslave_reset chop_qn RST_N VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.126p ad=0.126p ps=1.44u pd=1.44u ; reset sets chop_qn high, CHOP low
 

@@ -13,15 +13,15 @@ xbias VDD VSS IB_CFIA IB_OTA1 IB_OTA2 VCM_MID bias
 xclock VDD VSS CLK RST_N CHOP_D BIT BITB PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB CHOP CHOPB clkgen
 
 * test switch drivers
-xser_buffer SER SER_D VDD VSS sg13g2_buf_2
-xser_inverter SERB SER_D VDD VSS sg13g2_inv_2
-xshort_buffer SHORT SHORT_D VDD VSS sg13g2_buf_2
-xshort_inverter SHORTB SHORT_D VDD VSS sg13g2_inv_2
-xstep_buffer STEP STEP_D VDD VSS sg13g2_buf_2
-xstep_inverter STEPB STEP_D VDD VSS sg13g2_inv_2
+xser_inverter SERB SER_D VDD VSS sg13g2_inv_2 ; 16 um of series pmos gates, wire and an inv_2
+xser_driver SER SERB VDD VSS sg13g2_inv_2 ; 40 um of series nmos gates and wire
+xshort_inverter SHORTB SHORT_D VDD VSS sg13g2_inv_1 ; two 2 um switch gates and wire, smallest
+xshort_driver SHORT SHORTB VDD VSS sg13g2_inv_1
+xstep_inverter STEPB STEP_D VDD VSS sg13g2_inv_1
+xstep_driver STEP STEPB VDD VSS sg13g2_inv_1
 
 * bitstream output
-xbs_buffer BS BIT VDD VSS sg13g2_buf_4
+xbs_driver BS BITB VDD VSS sg13g2_inv_4 ; 1 pF pin, from BITB so that BS follows BIT
 
 * wire loads, estimates
 cw_cfia_inp CFIA_INP VSS 20f

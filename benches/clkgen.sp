@@ -97,6 +97,7 @@ cpin_bs bs_pin vss_chip 1p ; the logic's input bridge adds no load
 .csparam chop_d_delay={chop_d_delay}
 .csparam data_in_reset={data_in_reset}
 .csparam reset_pulse={reset_pulse}
+.csparam release={release}
 .control
 set num_threads=1
 let period = 156.25e-9
@@ -176,7 +177,6 @@ end
 * chopper, held low in reset with chop_d high, then one rise and one fall
 let chop_d_rise = first + chop_d_delay
 let chop_d_fall = chop_d_rise + 16 * period
-let release = 1.5e-6
 let chop_reset = -1
 let chop_reset_high = supply_level
 let chopb_reset_low = 0
@@ -289,54 +289,36 @@ let reset_delay = t_chop_reset - t_reset_fall
 let failures = failures + (reset_delay lt 0) + (reset_delay gt 5e-9)
 let failures = failures + (t_chop_after_reset lt t_retime_after_reset) + (t_chop_after_reset gt t_retime_after_reset + 5e-9)
 
-* test switch drives and bitstream buffer, polarity and 10% to 90% edges into their loads
-let edges = vector(14)
-let k = 0
-foreach node ser short step bs_pin
-  let edge_rise = -1
-  let edge_fall = -1
-  meas tran edge_rise trig v($node) val=$&low rise=1 td=$&first targ v($node) val=$&high rise=1 td=$&first
-  meas tran edge_fall trig v($node) val=$&high fall=1 td=$&first targ v($node) val=$&low fall=1 td=$&first
-  let edges[k] = edge_rise
-  let edges[k + 1] = edge_fall
-  let k = k + 2
-end
-foreach node serb shortb stepb
-  let edge_rise = -1
-  let edge_fall = -1
-  meas tran edge_fall trig v($node) val=$&high fall=1 td=$&first targ v($node) val=$&low fall=1 td=$&first
-  meas tran edge_rise trig v($node) val=$&low rise=1 td=$&first targ v($node) val=$&high rise=1 td=$&first
-  let edges[k] = edge_rise
-  let edges[k + 1] = edge_fall
-  let k = k + 2
-end
-let failures = failures + (vecmin(edges) le 0)
+* test switch drives and bitstream buffer, 10% to 90% edges into their loads
 let test_edges = vector(12)
-let test_edges[0] = edges[0]
-let test_edges[1] = edges[1]
-let test_edges[2] = edges[2]
-let test_edges[3] = edges[3]
-let test_edges[4] = edges[4]
-let test_edges[5] = edges[5]
-let test_edges[6] = edges[8]
-let test_edges[7] = edges[9]
-let test_edges[8] = edges[10]
-let test_edges[9] = edges[11]
-let test_edges[10] = edges[12]
-let test_edges[11] = edges[13]
+let k = 0
+foreach node ser serb short shortb step stepb
+  let edge_rise = -1
+  let edge_fall = -1
+  meas tran edge_rise trig v($node) val=$&low rise=1 td=$&first targ v($node) val=$&high rise=1 td=$&first
+  meas tran edge_fall trig v($node) val=$&high fall=1 td=$&first targ v($node) val=$&low fall=1 td=$&first
+  let test_edges[k] = edge_rise
+  let test_edges[k + 1] = edge_fall
+  let k = k + 2
+end
+let bs_rise = -1
+let bs_fall = -1
+meas tran bs_rise trig v(bs_pin) val=$&low rise=1 td=$&first targ v(bs_pin) val=$&high rise=1 td=$&first
+meas tran bs_fall trig v(bs_pin) val=$&high fall=1 td=$&first targ v(bs_pin) val=$&low fall=1 td=$&first
 let bs_edges = vector(2)
-let bs_edges[0] = edges[6]
-let bs_edges[1] = edges[7]
+let bs_edges[0] = bs_rise
+let bs_edges[1] = bs_fall
+let failures = failures + (vecmin(test_edges) le 0) + (vecmin(bs_edges) le 0)
 
-* each drive sampled while its input is high and after it falls
+* polarity, each drive sampled while its input is high and after it falls
 let on_time = 20 * period
 let off_time = 30 * period
 let levels_on = vector(6)
 let levels_off = vector(6)
 let k = 0
 foreach node ser short step serb shortb stepb
-  let level_on = -1
-  let level_off = -1
+  let level_on = half
+  let level_off = half
   meas tran level_on find v($node) at=$&on_time
   meas tran level_off find v($node) at=$&off_time
   let levels_on[k] = level_on
@@ -345,7 +327,6 @@ foreach node ser short step serb shortb stepb
 end
 let failures = failures + (vecmin(levels_on[0,2]) lt high) + (vecmax(levels_off[0,2]) gt low)
 let failures = failures + (vecmax(levels_on[3,5]) gt low) + (vecmin(levels_off[3,5]) lt high)
-let failures = failures + (vecmin(levels_off[3,5]) lt 0)
 let bit_high = first + period / 2
 let bit_low = first + 3 * period / 2
 let pin_high = -1

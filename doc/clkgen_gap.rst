@@ -15,15 +15,30 @@ delay plus five gate delays, so it is least at fast_cold, where both the RC and 
 are fastest.
 
 DP and DN are BS and BSB gated by ph2d (nand2_2 and inv_2). The divide-by-32 is in the
-digital top; one sg13g2_dfrbp_1, clocked by its own inv_1 on the NOR output, retimes
-CHOP_D as ph1 falls, about 77 ns from either CHOP_D edge, and drives CHOP and CHOPB from
-Q_N and Q through inv_4. RST_N low holds CHOP low. CHOP moves 0.13 to 0.30 ns after ph1
-falls, before ph1d falls; int1 and int2 sample as ph1 falls, so a chopper step should reach
+digital top; a hand-written master-slave flop retimes CHOP_D as ph1 falls, about 77 ns
+from either CHOP_D edge, and drives CHOP and CHOPB from its slave node and the slave's
+inverter through inv_4. Its clock is an inv_1 on the ph1 NOR output, and the NOR output
+itself is the other clock phase, one inverter earlier. Each latch is a transmission gate
+into a clocked keeper, so the flop is static. The master's output stage is a NAND with
+RST_N; the NAND's pull-down and the slave keeper's pull-down share one reset foot, and a
+PMOS on RST_N pulls the slave node high, so RST_N low holds CHOP low and CHOPB high with
+the clock running, the same phase as the kit's dfrbp_1 that the flop replaces. For one
+inverter delay at each edge both latches pass through one device type; CHOP_D is steady
+for 77 ns either side, so nothing races through. CHOP and CHOPB cross half the supply
+0.09 to 0.33 ns after ph1 falls, long before ph1d falls; int1 and int2 sample as ph1 falls, so a chopper step should reach
 the sample only through the parasitic capacitance of the right plates (reasoned, not
 simulated).
 
-clkgen holds 82 MOS, 2 rppd and 2 cap_cmim. The first cut held 388 MOS, of which six
-dfrbp_1 flops (204) and sixteen dlygate4sd3_1 delay cells (128).
+clkgen holds 67 MOS, 2 rppd and 2 cap_cmim: 19 hand-written MOS in the flop where the
+dfrbp_1 held 34 and its clock needed no second inverter (82 before). The first cut held
+388 MOS, of which six dfrbp_1 flops (204) and sixteen dlygate4sd3_1 delay cells (128).
+
+The test switch drives and the bitstream pin are in the taimag netlist, not in clkgen.
+Each of SER, SHORT and STEP is an inverter pair: the first inverter drives the complement
+pin and the second inverter's gate, the second drives the true pin. SER takes inv_2 for its
+40 um of series NMOS gates and 16 um of PMOS gates; SHORT and STEP take inv_1 for two 2 um
+gates each. BS is one inv_4 from BITB, so BS follows BIT into the 1 pF pin. They hold
+14 MOS where two kit buffers, buf_2 with inv_2 for each switch and buf_4 for BS, held 22.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +78,13 @@ Bench
 -----
 
 The clkgen bench runs the block alone from a 1 us supply ramp through 0.2 Ohm, with CLK
-through 50 Ohm with 1 ns edges from time zero, RST_N released at 1.5 us, CHOP_D changing
-3 ns after a CLK rise every 16 clocks and BS toggling 5 ns after each CLK rise through
-2 kOhm. Each output carries a capacitor for the switch gates it drives in place (int1,
+through 50 Ohm with 1 ns edges from time zero, RST_N released at 1.5 us and pulsed low for
+30 ns at 3.145 us while CHOP is high, CHOP_D high for two clocks while RST_N is low, then
+rising 3 ns after a CLK rise at 1.878 us and falling 16 clocks later, and BS toggling 5 ns
+after each CLK rise through 2 kOhm. SER_D, SHORT_D and STEP_D rise 1 ns after CLK rises, at
+clocks 14, 16 and 18, and fall eight clocks later, into the taimag drivers on their own
+supply branch; these drive the testmux switches with the taimag wire loads, and the BS
+driver drives 1 pF. Each output carries a capacitor for the switch gates it drives in place (int1,
 int2, ota1, ota2, comparator, cfia_core and cfia_amp, at the gate charge of a kit switch
 over a full swing at tt) and the wire loads of the parents; the bench lists each estimate.
 Over the 20 clocks from 1.875 us it measures every edge at half the supply and prints:
@@ -85,21 +104,36 @@ Over the 20 clocks from 1.875 us it measures every edge at half the supply and p
      - phase fall to delayed phase fall, least over the clocks
    * - chop_delay_ns, chop_skew_ns
      - ph1 fall to CHOP and CHOPB, largest of both edges, and CHOP to CHOPB
-   * - supply_ua
-     - supply current, mean over the measured clocks
+   * - chop_after_ph1_ns
+     - ph1 fall to CHOP and CHOPB at half the supply, least of both edges
+   * - chop_before_ph2_ns
+     - CHOP and CHOPB at 10% or 90% of the supply to ph2's rise, least of both edges
+   * - chop_crossing_low_pct, chop_crossing_high_pct
+     - CHOP where it crosses CHOPB, in % of the supply, least and most of both edges
+   * - chop_reset_ns
+     - RST_N fall to CHOP fall during the reset pulse
+   * - test_edge_ns, bs_edge_ns
+     - 10% to 90% rise or fall of SER, SHORT, STEP and their complements, and of BS, slowest
+   * - supply_ua, driver_ua
+     - supply current of clkgen and of the drivers, mean over the measured clocks
 
 It prints no figure if any measure fails, if the delayed phase has not fallen when the
-other phase rises, if CHOP is not low before its first retiming edge, or if CHOP does not
-follow CHOP_D at the next ph1 fall. Checked once each in a scratch copy: with the ph2
-driver's input tied high, and with ph2's NOR fed by ph1 instead of ph1d, the bench printed
-no gap.
+other phase rises, if CHOP is not below 10% (CHOPB above 90%) of the supply while RST_N
+holds it with CHOP_D high, if CHOP does not follow CHOP_D at the next ph1 fall, if CHOP or
+CHOPB moves between a CHOP_D edge and 1 ns before its retiming edge, if the reset pulse
+does not pull CHOP low within 5 ns or CHOP does not rise again within 5 ns of the next
+retiming edge, or if a driver output has the wrong level with its input high or low. Checked
+once each in a scratch copy with the kit flop and the earlier bench: with the ph2 driver's
+input tied high, and with ph2's NOR fed by ph1 instead of ph1d, the bench printed no gap.
+The checks of the flop and the drivers were not tried on faults.
 
 Results
 -------
 
 Each row is one run of `signoff sim signoff/taimag.toml clkgen --corner CORNER` from the
-project root on the schematic, ngspice 45 on one core. CPU is the transient analysis time
-of the whole run, 32 clocks from time zero, on a machine shared with other runs.
+project root on the schematic at commit 3dd0bb1, 2026-12-24, ngspice 45 on one core, two
+runs at a time. CPU is the transient analysis time of the whole run, 32 clocks from time
+zero, on a machine shared with other runs. No check failed at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -109,59 +143,108 @@ of the whole run, 32 clocks from time zero, on a machine shared with other runs.
      - ph1 to ph2 / ph2 to ph1 (ns)
      - switch gap (ns)
      - ph1d / ph2d delay (ns)
-     - chop delay (ns)
-     - supply (uA)
+     - clkgen / drivers supply (uA)
      - CPU (s)
    * - tt
-     - 2.95
-     - 2.98 / 2.95
-     - 2.85
-     - 2.71 / 2.66
-     - 0.19
-     - 9.1
-     - 14.4
+     - 2.96
+     - 2.99 / 2.96
+     - 2.86
+     - 2.71 / 2.65
+     - 9.4 / 4.1
+     - 20.8
    * - fast_cold
-     - 2.22
-     - 2.24 / 2.22
-     - 2.16
-     - 2.07 / 2.04
-     - 0.13
-     - 10.5
-     - 14.7
+     - 2.21
+     - 2.27 / 2.21
+     - 2.15
+     - 2.09 / 2.01
+     - 10.9 / 4.5
+     - 26.8
    * - slow_cold
-     - 4.31
-     - 4.35 / 4.31
-     - 4.15
-     - 3.92 / 3.84
-     - 0.29
-     - 7.7
-     - 13.2
+     - 4.26
+     - 4.38 / 4.26
+     - 4.10
+     - 3.93 / 3.77
+     - 8.1 / 3.9
+     - 21.2
    * - slow_hot
-     - 3.92
-     - 3.98 / 3.92
-     - 3.76
-     - 3.55 / 3.46
-     - 0.30
-     - 8.0
-     - 13.5
+     - 3.91
+     - 4.01 / 3.91
+     - 3.75
+     - 3.57 / 3.43
+     - 8.3 / 3.9
+     - 20.0
 
-int1's ph2 and DAC switches were later widened, and the bench's loads grew to 63 fF on ph2,
-73 fF on ph2b, 44 fF on dp and dn, and 52 fF on dpb and dnb. The same command then read a
-gap_ns of 2.94 ns at tt, 2.22 ns at fast_cold, 4.23 ns at slow_cold and 3.91 ns at slow_hot,
-with no failed check. The other columns were not recorded again.
+The chopper and the drivers in the same runs, times in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - chop delay
+     - after ph1 fall
+     - settled before ph2 rise
+     - skew
+     - crossing (%)
+     - reset
+     - test edge
+     - BS edge
+   * - tt
+     - 0.20
+     - 0.12
+     - 2.64
+     - 0.05
+     - 41 to 59
+     - 0.54
+     - 0.39
+     - 1.56
+   * - fast_cold
+     - 0.13
+     - 0.09
+     - 2.07
+     - 0.04
+     - 38 to 58
+     - 0.39
+     - 0.32
+     - 1.09
+   * - slow_cold
+     - 0.33
+     - 0.19
+     - 3.86
+     - 0.08
+     - 40 to 59
+     - 0.78
+     - 0.40
+     - 2.26
+   * - slow_hot
+     - 0.32
+     - 0.19
+     - 3.48
+     - 0.08
+     - 41 to 58
+     - 0.74
+     - 0.45
+     - 2.32
+
+With the flop's second clock phase from an inverter of its own (two MOS more), at commit
+79e6948 and in the same bench, gap_ns read 2.94 ns at tt, 2.22 ns at fast_cold, 4.23 ns at
+slow_cold and 3.92 ns at slow_hot, and the chop delay 0.17 to 0.40 ns; taking that phase
+from the NOR output moved the gap by 0.01 to 0.03 ns. The kit's dfrbp_1 read a chop delay
+of 0.13 to 0.30 ns in the earlier bench.
 
 The gap at the slow corners is 3.9 to 4.3 ns rather than the 3.4 ns of the taimag
 architecture (section Blocks): the five gates in the gap path slow down more from ff at
 1.32 V to ss at 1.08 V than the RC does (1.5 times from the best to the worst resistor and
-capacitor corner), and the RC was set to keep 10% over the 2 ns floor at fast_cold. The supply current includes charging the
-bench loads.
+capacitor corner), and the RC was set to keep 10% over the 2 ns floor at fast_cold. The
+supply currents include charging the bench loads.
 
-At tt the block costs 0.45 s of CPU a clock alone (14.4 s, 9016 time points, 39668
-iterations). The first cut in the same bench, run in a scratch copy with CHOP_D left
-open, took 103 s (3.2 s a clock, 15236 time points, 65482 iterations).
+The bench now also holds the testmux and the drivers, so its CPU time is not comparable
+with the 14.4 s at tt of the block alone with the kit flop (0.45 s a clock, 9016 time
+points). The first cut in that earlier bench, run in a scratch copy with CHOP_D left open,
+took 103 s (3.2 s a clock, 15236 time points, 65482 iterations).
 
-Not run: the whole circuit with this block, the block with real switch gates as loads,
-mismatch between the two RCs, and a 1 ms supply ramp.
+Not run: the whole circuit with the new flop and drivers (modulator and testmode benches),
+clkgen's outputs with real switch gates as loads, mismatch between the two RCs, and a 1 ms
+supply ramp.
 
 Failures and fixes
 ------------------

@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 export FLOW_HOME ?= /opt/orfs/flow
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools sim test pytest signoff logic layout crossings mismatch clean
+.PHONY: all setup tools sim test pytest signoff logic layout crossings mismatch stops clean
 
 all: test
 
@@ -87,3 +87,9 @@ mismatch: setup layout
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
 	  grep '^row' build/mismatch/$$corner.log || echo "modulator $$corner: no row printed"; \
 	done
+
+STOP_STEP ?= 0.5n
+
+# rerun each run that stopped in the last sign-off run, with another maximum step
+stops: setup layout
+	$(PYTHON) -m taimag.stops build/signoff/taimag/spec $(STOP_STEP) build/stops

@@ -25,12 +25,12 @@ PMOS on RST_N pulls the slave node high, so RST_N low holds CHOP low and CHOPB h
 the clock running, the same phase as the kit's dfrbp_1 that the flop replaces. For one
 inverter delay at each edge both latches pass through one device type; CHOP_D is steady
 for 77 ns either side, so nothing races through. CHOP and CHOPB cross half the supply
-0.09 to 0.33 ns after ph1 falls, long before ph1d falls; int1 and int2 sample as ph1 falls, so a chopper step should reach
-the sample only through the parasitic capacitance of the right plates (reasoned, not
-simulated).
+0.09 to 0.33 ns after ph1 falls, long before ph1d falls; int1 and int2 sample as ph1
+falls, so a chopper step should reach the sample only through the parasitic capacitance
+of the right plates (reasoned, not simulated).
 
-clkgen holds 67 MOS, 2 rppd and 2 cap_cmim: 19 hand-written MOS in the flop where the
-dfrbp_1 held 34 and its clock needed no second inverter (82 before). The first cut held
+clkgen holds 67 MOS, 2 rppd and 2 cap_cmim. The flop is 19 hand-written MOS where the
+dfrbp_1 was 34, both behind the same inv_1 clock (82 MOS in all before). The first cut held
 388 MOS, of which six dfrbp_1 flops (204) and sixteen dlygate4sd3_1 delay cells (128).
 
 The test switch drives and the bitstream pin are in the taimag netlist, not in clkgen.
@@ -38,7 +38,7 @@ Each of SER, SHORT and STEP is an inverter pair: the first inverter drives the c
 pin and the second inverter's gate, the second drives the true pin. SER takes inv_2 for its
 40 um of series NMOS gates and 16 um of PMOS gates; SHORT and STEP take inv_1 for two 2 um
 gates each. BS is one inv_4 from BITB, so BS follows BIT into the 1 pF pin. They hold
-14 MOS where two kit buffers, buf_2 with inv_2 for each switch and buf_4 for BS, held 22.
+14 MOS where the kit buffers, buf_2 and inv_2 for each switch and buf_4 for BS, held 22.
 
 .. list-table::
    :header-rows: 1

@@ -30,10 +30,10 @@ rph1 ph1_source ph1 50
 
 xcomparator vdd_chip vss_chip y2p y2n ph1 bs bsb comparator
 
-* loads as in place: dac gating, output buffer and wires
+* loads as in place: dac gating, output driver and wires
 xgate_p dpb bs vdd_chip vdd_chip vss_chip sg13g2_nand2_2
 xgate_n dnb bsb vdd_chip vdd_chip vss_chip sg13g2_nand2_2
-xbuffer bs_out bs vdd_chip vss_chip sg13g2_buf_4
+xbs_driver bs_out bsb vdd_chip vss_chip sg13g2_inv_4
 cw_bs bs 0 30f
 cw_bsb bsb 0 30f
 

@@ -6,8 +6,8 @@ block at transistor level, with the digital top in Icarus through d_cosim. Loadi
 devices takes most of the time, so a run costs its device count times its Newton
 iterations, and the iterations follow the time points, which crowd at the clock edges.
 
-As simulated, the circuit holds 388 MOS (82 of them in clkgen, 28 in the test-switch and
-bitstream buffers, 22 in the drawn core once its fingers are merged) and 69 rppd (40 in
+As simulated, the circuit holds 365 MOS (67 of them in clkgen, 14 in the test-switch and
+bitstream drivers, 22 in the drawn core once its fingers are merged) and 69 rppd (40 in
 the cfia_core divider, 12 in the testmux string). Magic's netlist of the drawn core alone
 holds 104 MOS, one a finger, and 44 rppd. One Newton iteration costs about 1.8 ms of one
 core on the machines of the earlier runs, and a clock takes about 1900 iterations. The
@@ -403,3 +403,40 @@ the accepted points after reset, about 170 lie within 10 ns after each edge of t
 clock and about one a nanosecond elsewhere, where the 1 ns maximum step sets the step.
 No simulator setting was taken, so a running clock costs what it did; the goal of 75% of
 today's cost is not met.
+
+Fewer devices where timing is not analog
+----------------------------------------
+
+The retiming flop in clkgen is hand-written, 19 MOS in place of the kit's dfrbp_1 of 34,
+and the test-switch and bitstream drivers are inverter pairs and one inv_4, 14 MOS in
+place of 22, so the circuit holds 365 MOS in place of 388 (note Clock generator). The
+timed 64-clock run (the modulator deck stopped 64 clocks after reset, tt, both polarities)
+ran on copies of commit 9a5f0ee (before) and aa5b146 (after), the four runs side by side
+beside four testmode runs on eight cores, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - transient time (s), +9 / -9 mV
+     - Newton iterations
+     - time points
+     - per running clock
+   * - 388 MOS, kit flop and buffers
+     - 331.0 / 325.6
+     - 152 318 / 152 377
+     - 46 966 / 47 014
+     - 4.31 / 4.24 s
+   * - 365 MOS, hand-written flop, inverter drivers
+     - 303.9 / 311.7
+     - 151 731 / 152 090
+     - 46 767 / 46 882
+     - 3.96 / 4.06 s
+
+A running clock costs 94% of what it did, and the iterations moved by 0.4%, so the saving
+is the device load alone. With no simulator setting taken (section Simulator settings),
+the goal of 75% is not met. The other devices that the architecture names for it, ota2's
+boost amplifiers and a second OTA bias network, pay for the choppers of ota1, and the
+controller's waits (32 and 16 clocks, 64 of testmode's 601) were not shortened, since no
+bench measures how long the bias and the CFIA take to settle after a reset released as the
+supply reaches its level.

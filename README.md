@@ -4,8 +4,8 @@ taimag is a readout IP on IHP SG13G2 for the TMR current sensor of a motor-contr
 A chopped current-feedback instrumentation amplifier (CFIA, gain 20) reads the sensor
 bridge, and a second-order single-bit switched-capacitor delta-sigma modulator turns its
 output into a bitstream at 6.4 MHz (OSR 128 over a 25 kHz band). A beta-multiplier bias,
-a clock generator built from kit standard cells and a production test mode with a
-SystemVerilog controller complete the IP. It runs from one 1.2 V supply (1.08 to 1.32 V)
+a clock generator of kit standard cells with a hand-written retiming flop and a production
+test mode with a SystemVerilog controller complete the IP. It runs from one 1.2 V supply (1.08 to 1.32 V)
 from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and cap_cmim.
 
 ```
@@ -14,7 +14,7 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
  INN ---[series]---+   ^                                    |     ^ DAC          ^ DAC
      short, step --+   +--CH_fb--Gm_fb <-- R2 R1 R2 rppd <---+     VREFP, VREFN (bench reference)
  bias: beta multiplier with start-up --> every block, VCM_MID divider
- clkgen (kit cells, RC delays): CLK --> ph1, ph1d, ph2, ph2d, DAC enables; CHOP_D retimed on ph1's fall --> CHOP
+ clkgen (kit cells, RC delays, own flop): CLK --> ph1, ph1d, ph2, ph2d, DAC enables; CHOP_D retimed on ph1's fall --> CHOP
  digital (SystemVerilog): chop_divider, CLK/32 --> CHOP_D
                           ctrl, TEST --> short, then step; counts ones of BS over 256 clocks --> COUNT, TDONE
 ```
@@ -87,12 +87,13 @@ error and not as a caught fault, so it stands in signoff/pending as a listed mis
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole circuit at the typical corner, at +9 and -9 mV, printing both bitstream means |
+| `make sim` | the whole circuit at the typical corner, at +9 and -9 mV, printing both bitstream means and the model's means at the same inputs |
 | `make layout` | the drawn CFIA core, build/layout/cfia_core.gds, from the layout script, and its extracted netlist with parallel fingers merged, build/layout/cfia_core.spice (see the note Drawn CFIA core) |
 | `make test` | pytest on the measurement code and `make layout`, then `signoff run` on signoff/cfia_core.toml and signoff/taimag.toml |
 | `make crossings` | the short benches at four crossings outside the locked corners, logs in build/crossings/ (note Crossings of the corners) |
 | `make mismatch` | the modulator over 8 mismatch samples at both slow corners and both polarities, logs in build/mismatch/ (MISMATCH_CORNERS, MISMATCH_POLARITIES and MISMATCH_JOBS narrow it; results in the note Modulator over mismatch) |
 | `make logic` | the digital top's self-checking Icarus testbench against its reference model, and the reset test |
+| `make stops` | each run that stopped with 'timestep too small' in the last `signoff run`, again in a copy of the project with a 0.5 ns maximum step (STOP_STEP), logs in build/stops/ (note Transient stops) |
 | `python -m taimag.plots doc RUN ...` | the datasheet's plots from the run folders of `signoff sim` or `signoff run` (with PYTHONPATH=python) |
 
 Each target sets up what it needs: a Python virtual environment in build/ with the
@@ -113,7 +114,7 @@ item is listed in signoff/pending with its reason.
 | benches/ | ngspice decks, one a bench |
 | layout/ | the klayout.db script that draws cfia_core, and its plot |
 | rtl/, tb/ | the digital top (chopper divider and test controller), its d_cosim wrapper and its testbench |
-| python/taimag/ | the triangular-weighted bitstream mean, the modulator model, its SNDR code, the model bench, the datasheet plots and the finger merge of the extracted core |
+| python/taimag/ | the triangular-weighted bitstream mean, the modulator model, its SNDR code, the modulator and model benches, the rerun of stopped runs, the datasheet plots and the finger merge of the extracted core |
 | flow/ | the controller through the kit's stock OpenROAD flow, and its timing at the slow and fast corners |
 | signoff/ | configuration, the copy of the locked limits, pending items |
 | tests/ | pytest cases, planted faults in tests/faults/ |

@@ -4,10 +4,10 @@ taimag datasheet
 taimag reads a TMR current-sensor bridge and delivers a single-bit bitstream at 6.4 MHz.
 A chopped current-feedback instrumentation amplifier (CFIA, gain 20, chopped at 200 kHz)
 amplifies the bridge output, and a second-order switched-capacitor delta-sigma modulator
-(OSR 128 over a 25 kHz band) converts it. A beta-multiplier bias, a clock generator from
-kit standard cells and a production test mode complete the IP. It is built on IHP SG13G2
-with sg13_lv MOS, rppd and cap_cmim, and runs from one supply of 1.08 to 1.32 V from -40
-to 105 C.
+(OSR 128 over a 25 kHz band) converts it. A beta-multiplier bias, a clock generator of
+kit standard cells with a hand-written retiming flop and a production test mode complete
+the IP. It is built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim, and runs from one
+supply of 1.08 to 1.32 V from -40 to 105 C.
 
 Full scale is +-18 mV at the input (+-360 mV at the modulator), so +-9 mV gives a bitstream
 mean of +-0.5, and -6 dBFS is a sine of 9 mV peak.
@@ -95,10 +95,11 @@ Every row of the specification, with its limit, its figure at each corner and th
 margin left. The source is the netlist that the figure was read on: transistors means every
 block at transistor level with the drawn CFIA core extracted.
 
-Every figure is from the clean CI run of commit da1b818 on 2026-12-24 (`.ci/run` on a
+Every figure is from the clean CI run of commit f2bb03c on 2026-12-24 (`.ci/run` on a
 clean clone with an empty HOME, 8 cores), with the drawn CFIA core extracted and its
-parallel fingers merged. 'stopped' marks a run that ended with 'timestep too small' (note
-Transient stops).
+parallel fingers merged, except model_sndr at tt, which the sign-off judges at slow_hot
+only, from `signoff sim signoff/taimag.toml model --corner tt` on the same commit. 'stopped'
+marks a run that ended with 'timestep too small' (note Transient stops).
 
 .. list-table::
    :header-rows: 1
@@ -114,10 +115,11 @@ Transient stops).
    * - mean_typ, mean: error at +9 / -9 mV (%FS)
      - 2 at tt, 3
      - +0.436 / -0.436
-     - +0.545 / stopped
-     - +0.666 / -0.642
-     - +0.291 / -0.303
-     - transistors; 1.56 %FS (mean_typ at tt), unmet at slow_cold -9 mV
+     - +0.581 / stopped
+     - +0.642 / -0.642
+     - +0.303 / -0.266
+     - transistors; 1.56 %FS (mean_typ at tt); slow_cold -9 mV stopped, -0.557 with a 0.5 ns
+       step (make stops)
    * - power (mW)
      - 1.1 at tt
      - 0.717, 0.744 with the logic
@@ -177,10 +179,10 @@ Transient stops).
    * - test_short / test_step (ones in 256)
      - 128 / 160, +-5
      - 128 / 161
-     - stopped
-     - 128 / 161
+     - 127 / 161
      - 128 / 160
-     - transistors with the controller; 4, unmet at slow_cold
+     - 128 / 160
+     - transistors with the controller; 4
    * - model_sndr, stretch (dB, -6 dBFS, 25 kHz)
      - 53, stretch 58
      - 64.60
@@ -188,13 +190,13 @@ Transient stops).
      - 63.42
      -
      - model, parameters from this corner's block runs; 10.42 dB (stretch met by 5.42)
-   * - model_agree (%FS, model minus transistors at +9 mV)
+   * - model_agree (%FS, model minus transistors at +9 / -9 mV)
      - +-1
-     - +0.036
+     - +0.036 / -0.048
      -
-     - +0.048
+     - +0.085 / -0.097
      -
-     - model and transistors; 0.95 %FS
+     - model and transistors; 0.90 %FS
    * - logic_bench, logic_reset (failures, unknown outputs)
      - 0, 0
      - 0, 0
@@ -225,10 +227,9 @@ Plots
 -----
 
 The plots are made by `python -m taimag.plots doc RUN ...` (python/taimag/plots.py) from
-the run folder of the clean CI run of commit da1b818 on 2026-12-24
-(build/signoff/taimag): noise at each corner, the model at tt and slow_hot, and testmode
-at every corner. The slow_cold testmode run stops before it prints its counts (note
-Transient stops).
+the run folder of the clean CI run of commit f2bb03c on 2026-12-24
+(build/signoff/taimag) and of the model run at tt on the same commit: noise at each corner,
+the model at tt and slow_hot, the modulator at both, and testmode at every corner.
 
 .. image:: noise_density.png
 
@@ -244,7 +245,7 @@ that corner and the ripple of a 3-sigma raw offset at 200 kHz.
 .. image:: mean_input.png
 
 The bitstream mean error against the bridge output, from the noiseless model at tt and
-slow_hot, with the transistor runs at +9 mV of the same benches. The grey band is the 3 %FS
+slow_hot, with the modulator bench's transistor runs at +9 and -9 mV at the same corners. The grey band is the 3 %FS
 of the mean row.
 
 .. image:: test_counts.png

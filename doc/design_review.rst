@@ -72,7 +72,8 @@ into the plan, the run or test that covers it, and its status.
      - The CMFB sets the first stage's sink current; startup ramps bias and CFIA and
        starts the outputs from each rail.
      - startup (cm_error_mv)
-     - met: six of six cases, output common mode within 8.3 mV at every corner
+     - met: six of six cases a run each at every corner, output common mode within 15.3 mV
+       (row startup_cfia_common_mode)
    * - R8
      - An edge-triggered controller with TEST high through the supply ramp starts too early
        or never; TEST dropped in the step window leaves TDONE set.
@@ -198,10 +199,10 @@ input bridge) was read against the whole plan. Findings continue the numbering.
    * - R21
      - startup dropped a case that failed and started its worst-of from passing values.
      - blocks the meaning of the startup row
-     - Cases are counted, a failing figure is printed unless all six finish, worst-of starts
-       from failing values.
-     - startup at every corner (bench-check note)
-     - met: six of six cases at every corner
+     - Each case is its own run from its ramp and pull, so a case that stops or fails is
+       a run that signoff counts; the bench prints nothing from a run that stops short.
+     - startup at every corner and case (bench-check note)
+     - met: 24 of 24 runs finish
    * - R22
      - int1's kick leaves a slow tail; closed-loop bandwidth 1.8 to 2.8 MHz.
      - costs margin in mean and model_agree
@@ -371,3 +372,129 @@ benches, evenly, so its ratios were used rather than its absolute values.
      - An outputs-low start in the startup bench with the change.
      - not run
      - open with the plan
+
+Review of the third landing and of its plan change
+--------------------------------------------------
+
+The design as landed was read in one independent reading of the netlists, benches and
+notes, with short runs of ota1 in unity feedback over 100 fixed-seed samples, cfia_dc and
+cfia_loop at slow_hot, and the simulator's source read for the transient stops. The fixes
+for R41 to R48 changed the plan (ota1 chopped, the model's agreement on the modulator
+bench, the test-mode rows first in the lock, one startup case a run, an int1 offset bench,
+a CPU plan for the slower machines), and that change was read once more against the
+specification and the lock. Findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 12 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - R41
+     - ota1 is not chopped and int1 has no offset sampling, so ota1's offset (1.19 mV
+       sigma at slow_hot) reaches the modulator input twice over, 120 uV at the CFIA input.
+     - the mean row fails under mismatch
+     - ota1 chopped by CHOP and CHOPB at its input, folding nodes, booster gates and loads.
+     - int1 offset bench over 40 samples at both slow corners; `make mismatch`
+     - open: for the work on ota1 chopped
+   * - R42
+     - gain_mc judged the averaged CFIA gain, but int1 samples the output at the end of
+       ph1, where the gain is 20.131 to 20.466 over 40 samples.
+     - a binding row passes on a figure the chain does not use
+     - cfia_dc prints the gain at the end of ph1 as gain; int1's kick settles within ph1.
+     - gain_mc over 40 samples at both slow corners
+     - open: for the work on the sampled CFIA gain
+   * - R43
+     - cfia_loop built its return ratio from the P side alone.
+     - the loop-gain row chased the wrong figure
+     - Both ratios from P minus N differences.
+     - cfia_loop at every corner, output at 0 and +-0.3 V
+     - open: for the work on the sampled CFIA gain
+   * - R44
+     - Whole-circuit runs stop with 'timestep too small' about once in 2,500 clocks,
+       because ngspice retries a rejected step from the rejected solve and the compiled
+       PSP103 has no Newton limiting.
+     - a met row can fail a landing at random
+     - Rows that a stopped run voids stand in pending with a 'tool:' reason; `make
+       stops` reruns the stopped cases with a 0.5 ns step; the stops of each clean run
+       are counted.
+     - note Transient stops
+     - met as planned: the clean CI run of commit f2bb03c stopped once in 12 long runs
+       (modulator, slow_cold, -9 mV), its three rows stand as 'tool:' rows, and `make
+       stops` finished it with a 0.5 ns step
+   * - R45
+     - ota1's flicker noise is in band and in neither the noise row nor the model.
+     - in-band noise 1.4 times the figure given
+     - Chopping ota1 moves it to 200 kHz; its white noise enters the model.
+     - noise bench, model_sndr
+     - open: for the work on ota1 chopped
+   * - R46
+     - The int1 capacitor fault ran only with --release, and the start-up fault's runs
+       stopped instead of failing, so two of four faults were not caught in CI.
+     - two planted faults unchecked
+     - The model bench lost its whole-circuit run and the int1 fault runs in every CI;
+       the startup bench runs one case a run on the sparse solver, so the faulty runs finish
+       and fail the row.
+     - signoff's fault check in every CI
+     - met: the clean CI run of commit f2bb03c caught all four faults, the int1 fault at
+       43.65 dB and the start-up fault in 12 of 24 runs
+   * - R47
+     - A clean CI run took 90 minutes on one machine and 179 on one 2.4 times slower,
+       where the startup bench also passed its run limit.
+     - no landing from a slower machine
+     - Test-mode rows first in the lock, model_agree on the modulator bench's own runs,
+       one startup case a run, fewer devices in clkgen and the buffers, 16 clocks of
+       settling in the modulator bench; simulator settings measured.
+     - the clean CI run (note Simulation time)
+     - open: the clean CI run of commit f2bb03c took 51 minutes here, about 123 on a
+       machine 2.4 times slower; the fault check took 3 minutes
+   * - R48
+     - ota1_loop's operating point converged only through ngspice's transient fallback.
+     - can hide a wrong ota1 margin
+     - Find the node and give the bench a defined operating point.
+     - ota1_loop with no fallback note
+     - open: for the work on ota1 chopped
+   * - R49
+     - testmode runs 601 clocks, so no packing of runs brings CI under 120 minutes on the
+       slower machine unless a running clock costs 75% or less of today's.
+     - no landing from a slower machine
+     - Simulator settings and fewer devices where timing is not analog, measured on
+       timed runs.
+     - timed 64-clock runs before and after (note Simulation time)
+     - open: a running clock costs 94% of before with 23 MOS fewer (timed 64-clock runs of
+       commits 9a5f0ee and aa5b146); no simulator setting finished every run without
+       moving a mean
+   * - R50
+     - Unchopped ota1 loads and cascodes leave about 19 uV sigma at the CFIA input.
+     - the int1 offset row fails as planned
+     - A load chopper in ota1.
+     - int1 offset bench
+     - open: for the work on ota1 chopped
+   * - R51
+     - A block deck that fails in the modulator bench would void the whole-circuit rows.
+     - a binding row voided by a block bench
+     - The whole-circuit figures are printed first and the block decks run only at tt and
+       slow_hot.
+     - the modulator bench at all four corners
+     - open: signoff keeps no figure of a command that exits non-zero (probe of
+       2026-12-24, note Model), so a failing block deck still voids the whole-circuit rows;
+       the block decks run only at tt and slow_hot, and none has failed there
+   * - R52
+     - The int1 offset bench's right answer is about 0, and a +, -, +, - DAC pattern
+       leaves int1's output off zero.
+     - the offset row reads with a bias
+     - A known unchopped input and a +, -, -, + pattern.
+     - the int1 bench's known-input cases
+     - open: for the work on ota1 chopped
+   * - R53
+     - With one startup case a run, nothing checks that the CFIA leaves the state with
+       both outputs at a rail.
+     - a start-up failure of the CFIA passes
+     - A project row on the startup bench's CFIA output common-mode error, 50 mV.
+     - startup at every corner and case (row startup_cfia_common_mode)
+     - met: 15.3 mV at most (slow_cold) over 24 runs in the clean CI run of commit
+       f2bb03c

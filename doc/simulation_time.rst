@@ -440,3 +440,43 @@ boost amplifiers and a second OTA bias network, pay for the choppers of ota1, an
 controller's waits (32 and 16 clocks, 64 of testmode's 601) were not shortened, since no
 bench measures how long the bias and the CFIA take to settle after a reset released as the
 supply reaches its level.
+
+Clean run with the hand-written flop
+------------------------------------
+
+The clean CI run of commit f2bb03c (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-24, on the machine of the timed runs above) took 51.4 minutes of wall time (3083 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - wall time
+   * - set-up (virtual environment, Icarus image, pytest, layout and extraction) and the
+       cfia_core configuration
+     - 38 s
+   * - taimag's spec check
+     - 48.0 minutes (2878 s)
+   * - taimag's fault check (startup at four corners and six cases, model at slow_hot,
+       logic_bench)
+     - 2.8 minutes (166 s)
+
+The spec check started the four testmode runs and four modulator runs at once; the other
+four modulator runs followed as the first ended, and the short benches, with the 80
+cfia_dc mismatch runs, ran last, between 20.5 and 48 minutes. The longest run was testmode
+at fast_cold, 43.7 minutes of wall time and 2621 s of transient analysis. The finished
+modulator runs took 1068 to 1224 s of transient analysis each (285 running clocks, 3.7 to
+4.3 s a clock) and the testmode runs 2348 to 2621 s (601 running clocks, 3.9 to 4.4 s a
+clock); the slow_cold modulator run at -9 mV ran 15.7 minutes of wall time to its stop.
+The whole-circuit runs took about 19 100 s of one core in all (the transient analysis of
+the eleven that finished and the stopped one's wall time), of the 23 000 core-seconds of
+the spec check (48 minutes on eight cores).
+
+With eight cores busy from start to end, the spec check is bound by its CPU time and not by
+its longest run: the eight modulator runs and the short benches take as long as the
+testmode runs. On a machine 2.4 times slower, the same run would take about 1.5 minutes of
+set-up, 115 minutes of spec check and 7 minutes of fault check, about 123 minutes, over the
+120 minutes of CI and the 110 aimed at; the fault check is within the 8 minutes aimed at on
+this machine. Within 110 minutes there needs the spec check's CPU time down by about 12%,
+to about 102 minutes; the 75% a running clock of the plan would leave room for ota1's
+choppers.

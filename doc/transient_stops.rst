@@ -155,3 +155,69 @@ was not traced. The modulator bench now writes the record with 16 digits, and th
 later of two rows at one time and still refuses a time that goes back (tests
 test_repeated_time_keeps_later_point and test_time_going_back). The record of that run,
 read again with the changed reader, gives a mean of 0.50460, +0.460 %FS.
+
+With the hand-written flop
+--------------------------
+
+The hand-written retiming flop and the inverter drivers (note Clock generator) changed the
+circuit again, and with it every run's path through its clock edges. In the whole-circuit
+runs of commit aa5b146 on 2026-12-24 (`signoff sim signoff/taimag.toml modulator --corner
+tt,slow_cold,slow_hot,fast_cold`, both polarities, and the same for testmode, eight or
+nine runs at a time on eight cores), the slow_cold modulator run at -9 mV stopped at
+34.2192 us, 0.45 ns after a falling clock edge, and the eleven other runs finished, the
+four testmode runs among them: test_short and test_step are met at every corner (127 to
+128 and 160 to 161 ones). The rows that the stopped run feeds at slow_cold (mean,
+chopper_period and cfia_reset_common_mode) stand in signoff/pending with 'tool:' reasons.
+
+Rerun with another step
+-----------------------
+
+`make stops` finds each run of the last `signoff run` whose log says that the transient
+stopped, and runs it again with `signoff sim` at the same corner and parameters in a copy
+of the project whose whole-circuit decks cap the step at 0.5 ns (STOP_STEP) in place of
+1 ns. The stopped run above, rerun so on the run folder of the runs of commit aa5b146
+(`python -m taimag.stops` on that spec folder, 2026-12-24, beside eight other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stop at 1 ns
+     - with 0.5 ns
+     - figures
+   * - modulator, slow_cold, -9 mV
+     - 34.2192 us
+     - finished, 1553.5 s of transient analysis
+     - mean -0.557 %FS, chopper period 32.0 clocks, CFIA reset common mode 42.6 mV,
+       power 0.380 mW
+
+Stop counts
+-----------
+
+A long run is a whole-circuit run: the modulator bench (both polarities at four corners),
+testmode (four corners) and, until commit 9726567, the model bench's two runs at +9 mV.
+Every run in the table used klu, gear, trtol 1 (which XSPICE sets) and a 1 ns maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - long runs stopped / made
+     - stops
+   * - clean CI run of commit da1b818, 2026-12-24
+     - 388 MOS, 32 clocks of settling
+     - 2 / 14
+     - modulator slow_cold -9 mV at 38.5942 us; testmode slow_cold at 61.0942 us
+   * - whole-circuit runs of commit aa5b146, 2026-12-24
+     - 365 MOS, 16 clocks of settling
+     - 1 / 12
+     - modulator slow_cold -9 mV at 34.2192 us
+   * - clean CI run of commit f2bb03c, 2026-12-24
+     - 365 MOS, 16 clocks of settling
+     - 1 / 12
+     - modulator slow_cold -9 mV at 34.2192 us, as in the runs of commit aa5b146
+
+The clean CI run stopped where the runs of the same circuit before it had stopped, at the
+same time point, as the note on repeatable runs says. The model bench's runs and the
+planted faults' runs are short and are not counted; none of them stopped.

@@ -48,12 +48,13 @@ abridge_out [chop_q ser_q short_q step_q] [chop_d ser_d short_d step_d] logic_ou
 .save v(clk) v(bs) v(pol) v(xchip.ph2d) v(xchip.chop) v(xchip.cfia_outp) v(xchip.cfia_outn) v(supply) i(vsupply)
 .control
 set num_threads=1
-* leave trtol at 1, which xspice sets, and cap the step at 1 ns: a longer step across a clock
-* edge, rejected for its error, makes ngspice retry from a solution that the osdi models blew up
+* leave trtol at 1, which xspice sets, and cap the step at 4 ns, which only the quiet part of
+* a clock reaches: the tester clock's corners are breakpoints, so ngspice enters every edge
+* with a step of 0.1 ns or less whatever the cap
 let period = 156.25e-9
 let stop = 2e-6 + (16 + 256) * period + 10e-9
 let start = stop - 256 * period
-tran 1n $&stop 0 1n
+tran 1n $&stop 0 4n
 * print no figure from a run that stopped short
 let reached = time[length(time) - 1]
 if reached lt stop - 1e-12

@@ -50,11 +50,12 @@ abridge_count [tdone_q c8 c7 c6 c5 c4 c3 c2 c1 c0] [tdone count8 count7 count6 c
 .save v(clk) v(short_d) v(step_d) v(xchip.cfia_outp) v(xchip.cfia_outn) v(tdone) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .control
 set num_threads=1
-* leave trtol at 1, which xspice sets, and cap the step at 1 ns: a longer step across a clock
-* edge, rejected for its error, makes ngspice retry from a solution that the osdi models blew up
+* leave trtol at 1, which xspice sets, and cap the step at 4 ns, which only the quiet part of
+* a clock reaches: the tester clock's corners are breakpoints, so ngspice enters every edge
+* with a step of 0.1 ns or less whatever the cap
 let period = 156.25e-9
 let stop = 2e-6 + (2 + 32 + 2 * (1 + 16 + 256) + 8) * period
-tran 1n $&stop 0 1n
+tran 1n $&stop 0 4n
 * print no figure from a run that stopped short
 let reached = time[length(time) - 1]
 if reached lt stop - 1e-12

@@ -93,8 +93,9 @@ otherwise idle machine, on 2026-12-23: 311 and 319 s, 46 800 and 47 000 time poi
 4.05 and 4.15 s a clock. The same run with a 0.5 ns step, beside eight other ngspice runs
 on eight cores, took 382 and 389 s (5.0 s a clock).
 
-The benches keep trtol at 1, the value that ngspice sets whenever an XSPICE device is
-present, and cap the step at 1 ns. Of the points that a run keeps, about 345 a clock lie
+The benches kept trtol at 1, the value that ngspice sets whenever an XSPICE device is
+present, and capped the step at 1 ns until the change in section Maximum step between
+edges. Of the points that a run keeps, about 345 a clock lie
 within 12 ns after a clock edge and about 75 in the rest of the period. The goal of 2.5 s a
 clock is not met: the best settings that finish cost 3.5 s at tt with a 2 ns step, and
 3.8 s at fast_cold and 4.1 s at tt (the timed 64-clock run) with the 1 ns step that every
@@ -480,3 +481,117 @@ set-up, 115 minutes of spec check and 7 minutes of fault check, about 123 minute
 this machine. Within 110 minutes there needs the spec check's CPU time down by about 12%,
 to about 102 minutes; the 75% a running clock of the plan would leave room for ota1's
 choppers.
+
+Maximum step between edges
+--------------------------
+
+The tester clock's corners are breakpoints, so ngspice lands a step on the start of every
+clock edge and takes the first step into it at a tenth of the edge's 1 ns or less, whatever
+the maximum step. On a 25-clock copy of the modulator deck of commit aa5b146 (tt, +9 mV,
+the same circuit as commit d9d9099, ngspice run on the deck that `signoff sim` wrote,
+2026-12-24), one clock 8 clocks after reset held 484 accepted points: 50 ps, 101 ps and
+202 ps into each edge, then 8 to 30 ps steps through each gate's switching (clock
+inverter, non-overlap NOR, phase drivers, the RC delays' sense gates, delayed phases, DAC
+gating, comparator, BS), and 1 ns steps from about 14 ns after each edge to the next, 126
+points a clock where the maximum step alone set the step.
+
+Runs of that copy with only the maximum step changed, three to six side by side, so that
+the iteration and point counts compare and the times less so; `option itl4=6` and
+`itl4=15` left the counts unchanged to the point, so no step is cut for Newton's iteration
+limit and every rejection is one of truncation error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - corner
+     - result
+     - transient time (s)
+     - Newton iterations
+     - accepted / rejected points
+   * - 1 ns (as committed before)
+     - tt
+     - finished
+     - 131.0
+     - 46 127
+     - 10 872 / 3293
+   * - 2 ns
+     - tt
+     - finished
+     - 102.6
+     - 43 208
+     - 9350 / 3325
+   * - 4 ns
+     - tt
+     - finished
+     - 98.7
+     - 42 054
+     - 8701 / 3307
+   * - 8 ns
+     - tt
+     - finished
+     - 104.3
+     - 41 612
+     - 8464 / 3324
+   * - 1 ns
+     - fast_cold
+     - finished
+     - 112.5
+     - 48 284
+     - 11 310 / 3517
+   * - 4 ns
+     - fast_cold
+     - finished
+     - 112.7
+     - 44 672
+     - 9074 / 3553
+   * - 1 ns
+     - slow_cold
+     - finished
+     - 100.7
+     - 45 191
+     - 10 530 / 3150
+   * - 4 ns
+     - slow_cold
+     - finished
+     - 97.6
+     - 41 037
+     - 8459 / 3214
+
+Beyond 4 ns the truncation error, not the cap, sets the step in the quiet part. The 4 ns
+cap then ran as the whole modulator bench (`signoff sim signoff/taimag.toml modulator
+--corner tt,slow_cold -j 4` on a copy of commit d9d9099 with the cap in both whole-circuit
+decks, four runs side by side beside three other ngspice runs, 2026-12-24). All four
+finished, the slow_cold run at -9 mV among them, which stops at 34.2192 us with the 1 ns
+cap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, input
+     - mean with 1 ns (%FS)
+     - mean with 4 ns (%FS)
+     - Newton iterations, 1 ns / 4 ns
+   * - tt, +9 mV
+     - +0.436
+     - +0.484
+     - 573 403 / 531 054
+   * - tt, -9 mV
+     - -0.436
+     - -0.448
+     - 573 890 / 531 008
+   * - slow_cold, +9 mV
+     - +0.581
+     - +0.581
+     - 577 081 / 529 172
+   * - slow_cold, -9 mV
+     - stopped; -0.557 with 0.5 ns (`make stops`)
+     - -0.569
+     - stopped / 530 149
+
+The 1 ns figures are the clean CI run of commit f2bb03c, on the same circuit. The means
+moved by 0.048 %FS at most, within the 0.05 %FS allowed, and the other figures of the runs
+held (power 0.717 and 0.380 mW, chopper period 32 clocks, CFIA reset common mode 37.9 to
+42.6 mV), so the whole-circuit benches take the 4 ns cap: 7.4% to 8.3% fewer iterations a
+run.
+

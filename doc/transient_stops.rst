@@ -59,8 +59,9 @@ only the first retry step (to 0.1, 0.2 or 0.3 ns) carried the run past the edge 
 Settings
 --------
 
-The whole-circuit benches cap the step at 1 ns and keep trtol at 1, the value that ngspice
-sets whenever an XSPICE device is present. That made the stop rarer than the settings
+The whole-circuit benches capped the step at 1 ns and kept trtol at 1, the value that
+ngspice sets whenever an XSPICE device is present, until they took a 4 ns cap (note
+Simulation time, section Maximum step between edges). That made the stop rarer than the settings
 before it but does not remove it: in the clean sign-off run, seven of the eight modulator
 runs finished and slow_cold at -9 mV stopped at 30.16 us, 0.5 ns into a falling clock edge,
 and the slow_cold testmode run stopped at 44.46 us. The runs that led to these settings,
@@ -88,6 +89,9 @@ each of the modulator bench:
      - finished at fast_cold; in a run of the whole specification on 2026-12-23, slow_cold
        at +9 mV stopped at 29.53 us, 0.45 ns after a falling clock edge, where the 1 ns
        step had finished, and slow_hot at -9 mV finished (the run was stopped there)
+   * - trtol 1, 4 ns
+     - finished at tt and slow_cold at both polarities on a copy of commit d9d9099, the
+       slow_cold run at -9 mV among them, which stopped at 34.2192 us with 1 ns
 
 A shorter step moves the stop to another run rather than removing it, because rejected
 steps are common everywhere, not only at the clock edges. Over the first 36.8 clocks of the
@@ -175,7 +179,8 @@ Rerun with another step
 `make stops` finds each run of the last `signoff run` whose log says that the transient
 stopped, and runs it again with `signoff sim` at the same corner and parameters in a copy
 of the project whose whole-circuit decks cap the step at 0.5 ns (STOP_STEP) in place of
-1 ns. The stopped run above, rerun so on the run folder of the runs of commit aa5b146
+their own cap. It refuses a stopped mismatch sample, since `signoff sim` draws samples by
+count and cannot rerun one alone. The stopped run above, rerun so on the run folder of the runs of commit aa5b146
 (`python -m taimag.stops` on that spec folder, 2026-12-24, beside eight other runs):
 
 .. list-table::
@@ -196,7 +201,8 @@ Stop counts
 
 A long run is a whole-circuit run: the modulator bench (both polarities at four corners),
 testmode (four corners) and, until commit 9726567, the model bench's two runs at +9 mV.
-Every run in the table used klu, gear, trtol 1 (which XSPICE sets) and a 1 ns maximum step.
+Every run in the table used klu, gear and trtol 1 (which XSPICE sets), and a 1 ns maximum
+step unless the circuit column names another.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +223,11 @@ Every run in the table used klu, gear, trtol 1 (which XSPICE sets) and a 1 ns ma
      - 365 MOS, 16 clocks of settling
      - 1 / 12
      - modulator slow_cold -9 mV at 34.2192 us, as in the runs of commit aa5b146
+   * - modulator at tt and slow_cold on a copy of commit d9d9099 with the 4 ns cap,
+       2026-12-24
+     - 365 MOS, 4 ns maximum step
+     - 0 / 4
+     - none
 
 The clean CI run stopped where the runs of the same circuit before it had stopped, at the
 same time point, as the note on repeatable runs says. The model bench's runs and the

@@ -27,3 +27,10 @@ def test_folder_of_unknown_corner_fails():
 def test_missing_spec_folder_fails(tmp_path):
     with pytest.raises(stops.StopsError):
         stops.stopped_runs(tmp_path / "spec")
+
+
+def test_stopped_mismatch_sample_fails(tmp_path):
+    spec = tmp_path / "spec"
+    write_log(spec / "modulator" / "slow_hot_sample_3", "transient stopped at 2.45300e-05 s, before its stop time\n")
+    with pytest.raises(stops.StopsError):
+        stops.stopped_runs(spec)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("slow_cold", "slow_hot", "fast_cold", "tt")
 WHOLE_CIRCUIT_DECKS = ("benches/modulator.sp", "benches/testmode.sp")
 STOPPED = re.compile(r"transient stopped at (\S+) s")
-STEP = re.compile(r"^(tran 1n \$&stop 0 )1n$", re.M)
+STEP = re.compile(r"^(tran 1n \$&stop 0 )\S+$", re.M)
 KEPT = re.compile(r"^(row |.*: .*=|.*exited|.*stopped)")
 
 
@@ -37,7 +37,14 @@ def stopped_runs(spec):
         folder = log.parent
         if stop and folder not in found:
             found[folder] = float(stop.group(1))
-    return [(folder.parent.name, *case_of(folder.name), time) for folder, time in found.items()]
+    runs = []
+    for folder, time in found.items():
+        corner, parameters = case_of(folder.name)
+        # refuse a mismatch sample: signoff sim draws samples by count, so --at cannot pick one
+        if "sample" in parameters:
+            raise StopsError(f"{folder}: mismatch sample {parameters['sample']}, which signoff sim cannot rerun alone")
+        runs.append((folder.parent.name, corner, parameters, time))
+    return runs
 
 
 def tree_with_step(copy, step):
@@ -58,7 +65,7 @@ def tree_with_step(copy, step):
         path = copy / deck
         text, count = STEP.subn(rf"\g<1>{step}", path.read_text())
         if count != 1:
-            raise StopsError(f"{deck}: {count} transient lines with a 1 ns step, not one")
+            raise StopsError(f"{deck}: {count} transient lines with a maximum step, not one")
         path.write_text(text)
 
 

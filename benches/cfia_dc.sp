@@ -5,7 +5,7 @@ cfia_dc
 .param tchop={32 * period}
 .param ramp=1u
 .param tstep1={84 * period}
-.param tstep2={160 * period}
+.param tstep2={128 * period}
 .param vstep=9m
 
 * supply ramp
@@ -72,18 +72,18 @@ xsn_p bn ph2b sum vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6
 set num_threads=1
 let period = 156.25e-9
 let tchop = 32 * period
-let stop = 236 * period
+let stop = 172 * period
 tran 2n $&stop 0 10n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 
-* averages over two whole chopper periods, each after 2 us or more of settling
+* offset over two whole chopper periods, gain over one each way, each after 1.8 us or more of settling
 let t0 = 20 * period
 let t1 = t0 + 2 * tchop
 let tp0 = 96 * period
-let tp1 = tp0 + 2 * tchop
-let tm0 = 172 * period
-let tm1 = tm0 + 2 * tchop
+let tp1 = tp0 + tchop
+let tm0 = 140 * period
+let tm1 = tm0 + tchop
 meas tran avg_zero avg vd from=$&t0 to=$&t1
 meas tran avg_plus avg vd from=$&tp0 to=$&tp1
 meas tran avg_minus avg vd from=$&tm0 to=$&tm1
@@ -114,7 +114,7 @@ let sum_plus = 0
 let sum_minus = 0
 let count = 0
 let k = 0
-while k < 64
+while k < 32
   let ts = tp0 + k * period + 70e-9
   meas tran sample find vd at=$&ts
   let sum_plus = sum_plus + sample

@@ -595,3 +595,17 @@ held (power 0.717 and 0.380 mW, chopper period 32 clocks, CFIA reset common mode
 42.6 mV), so the whole-circuit benches take the 4 ns cap: 7.4% to 8.3% fewer iterations a
 run.
 
+Shorter gain windows in cfia_dc
+-------------------------------
+
+The 80 cfia_dc runs of the mismatch rows took about 2550 s of one core in the clean CI run
+of commit f2bb03c, 11% of the spec check. Each ran 236 clocks: the offset and the chopper
+ripple at zero input, then two whole chopper periods at +9 mV and two at -9 mV. The gain
+now averages one whole chopper period each way, after the same 12 clocks of settling, so a
+run is 172 clocks. The same eight samples at slow_hot (`signoff sim signoff/taimag.toml
+cfia_dc --corner slow_hot --samples 8 -j 2` on copies of commit dd449d0 with and without
+the change, side by side, 2026-12-24) read the same offsets to the last digit, gains
+within 0.00003 of each other (19.904 to 20.077 both), gain_sampled within 0.002 (20.239
+to 20.397 with the change, 20.237 to 20.396 without) and the same ripple, in 182.7 s of
+run time against 246.0 s, 26% less.
+

@@ -595,6 +595,16 @@ held (power 0.717 and 0.380 mW, chopper period 32 clocks, CFIA reset common mode
 42.6 mV), so the whole-circuit benches take the 4 ns cap: 7.4% to 8.3% fewer iterations a
 run.
 
+`set xtrtol=2` on top of the 4 ns cap took 36 710 iterations on the 25-clock copy at tt
+(8701 / 3307 points became 7148 / 2599), 13% fewer again. Run as the whole modulator bench
+the same way (a copy of commit dd449d0 with the line in both whole-circuit decks,
+2026-12-24), three runs finished with 453 876 to 457 498 iterations and means of -0.460 %FS
+at tt and -9 mV and +0.594 and -0.557 %FS at slow_cold, within 0.05 %FS of the 1 ns
+figures, but the run at tt and +9 mV stopped with 'timestep too small' at 15.3929 us, as
+the 25-clock copy at tt had stopped in the earlier measurements (section Simulator
+settings). One stop in four runs against none in four with trtol 1, so xtrtol=2 is not
+taken.
+
 Shorter gain windows in cfia_dc
 -------------------------------
 

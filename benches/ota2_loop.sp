@@ -81,7 +81,7 @@ ldc_b xb.control dc_b 1e12
 
 * starting guesses for the operating point
 .nodeset v(oa_p)=0.55 v(oa_n)=0.55 v(ob_p)=0.55 v(ob_n)=0.55 v(ina_p)=0.3 v(ina_n)=0.3 v(inb_p)=0.3 v(inb_n)=0.3
-.nodeset v(xa.gate_p)=0.6 v(xa.gate_n)=0.6 v(xb.gate_p)=0.6 v(xb.gate_n)=0.6 v(xa.vcasn)=0.55 v(xb.vcasn)=0.55
+.nodeset v(xa.vcasn)=0.55 v(xb.vcasn)=0.55
 .nodeset v(xa.control)=0.3 v(xb.control)=0.3 v(xa.fold_p)=0.2 v(xa.fold_n)=0.2 v(xb.fold_p)=0.2 v(xb.fold_n)=0.2
 
 * injection masters

@@ -14,8 +14,8 @@ xmp_lbias_cas vbl vcasp lbias_mid VDD sg13_lv_pmos w=15u l=1u ng=1 as=4.5p ad=4.
 xmn_ref_sink vbr IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA
 xmp_ref_diode vbr vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; tail density
 xmp_ref vcasn vbr VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the folding node reference
-xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror cascodes
-xr_ref vref VSS VSS rppd w=0.5u l=140u ; 0.14 V cold to 0.24 V hot, where the boost loops hold the folding nodes
+xmn_ref vcasn vcasn vref VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.75p ad=0.75p ps=6u pd=6u ; gate bias for the mirror and folding cascodes
+xr_ref vref VSS VSS rppd w=0.5u l=85u ; 0.09 V cold to 0.15 V hot, folding nodes 0.14 to 0.20 V
 xmn_pcas_cas vcasp vcasn pcas_mid VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=11u pd=11u
 xmn_pcas pcas_mid IB VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; 2.5 uA for the pmos cascode bias
 xmp_pcas vcasp vcasp pcas_foot VDD sg13_lv_pmos w=7.5u l=1u ng=1 as=2.25p ad=2.25p ps=16u pd=16u ; one gate voltage below xr_pcas
@@ -23,32 +23,18 @@ xr_pcas VDD pcas_foot VSS rppd w=0.5u l=160u ; 0.13 to 0.26 V across the loads
 
 * input pair
 xmp_tail tail vbp VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=18p ad=18p ps=121u pd=121u ; 30 uA
-xmp_inp fold_n INP tail tail sg13_lv_pmos w=20u l=0.4u ng=2 as=6p ad=6p ps=41u pd=41u ; weak inversion for gm, body at source for headroom
-xmp_inn fold_p INN tail tail sg13_lv_pmos w=20u l=0.4u ng=2 as=6p ad=6p ps=41u pd=41u
+xmp_inp fold_n INP tail tail sg13_lv_pmos w=160u l=0.8u ng=16 as=48p ad=48p ps=321u pd=321u ; weak inversion for gm, long for folding node resistance, body at source for headroom
+xmp_inn fold_p INN tail tail sg13_lv_pmos w=160u l=0.8u ng=16 as=48p ad=48p ps=321u pd=321u
 
 * folding sinks
-xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=22.5u l=2u ng=4 as=6.75p ad=6.75p ps=46u pd=46u ; fixed 11.25 uA, trimmed for output common mode over corners
-xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=22.5u l=2u ng=4 as=6.75p ad=6.75p ps=46u pd=46u
+xmn_sink_p fold_p IB VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; fixed 10 uA, trimmed for output common mode over corners
+xmn_sink_n fold_n IB VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 xmn_cmfb_p fold_p control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u ; 15 uA set by the cmfb
 xmn_cmfb_n fold_n control_gate VSS VSS sg13_lv_nmos w=30u l=2u ng=6 as=9p ad=9p ps=61u pd=61u
 
-* boosted nmos cascodes
-xmn_cas_p OUTP gate_p fold_p VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=6p ad=6p ps=41u pd=41u ; wide for a low gate voltage, so the boost input keeps its drain voltage
-xmn_cas_n OUTN gate_n fold_n VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=6p ad=6p ps=41u pd=41u
-
-* boost amplifiers
-* tie the boost inputs' wells to VDD, because the body effect raises their gate voltage
-* and keeps them saturated above the cascode gates
-xmb_tail_p boost_tail_p vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=9u pd=9u ; 2 uA
-xmb_in_p gate_p fold_p boost_tail_p VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; senses the folding node
-xmb_ref_p boost_mirror_p vref boost_tail_p VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; reference side
-xmb_diode_p boost_mirror_p boost_mirror_p VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u ; long for gain
-xmb_mirror_p gate_p boost_mirror_p VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
-xmb_tail_n boost_tail_n vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=9u pd=9u
-xmb_in_n gate_n fold_n boost_tail_n VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
-xmb_ref_n boost_mirror_n vref boost_tail_n VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
-xmb_diode_n boost_mirror_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
-xmb_mirror_n gate_n boost_mirror_n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=3u pd=3u
+* nmos cascodes
+xmn_cas_p OUTP vcasn fold_p VSS sg13_lv_nmos w=20u l=1.5u ng=4 as=6p ad=6p ps=41u pd=41u ; long for gain, short enough for the folding pole
+xmn_cas_n OUTN vcasn fold_n VSS sg13_lv_nmos w=20u l=1.5u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * pmos cascodes and loads
 xmp_cas_p OUTP vcasp load_p VDD sg13_lv_pmos w=30u l=1u ng=6 as=9p ad=9p ps=61u pd=61u ; wide, so it stays saturated at the top of the swing

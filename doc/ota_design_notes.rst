@@ -3,11 +3,11 @@ OTA design notes
 
 ota1 and ota2 are two sizings of one fully differential folded cascode. A PMOS input pair
 at 0.3 V common mode feeds NMOS folding sinks, which are split between a fixed share and a
-share set by the switched-capacitor CMFB. The NMOS cascodes are gain-boosted and the PMOS
-cascodes and loads are plain, long and wide. ota2 carries half of ota1's currents, with
-the same current densities.
+share set by the switched-capacitor CMFB. ota1's NMOS cascodes are gain-boosted, ota2's
+take a fixed gate bias, and the PMOS cascodes and loads are plain, long and wide. ota2
+carries half of ota1's tail current.
 
-Each NMOS cascode has its own boost amplifier, a five-transistor stage with a PMOS input
+Each of ota1's NMOS cascodes has its own boost amplifier, a five-transistor stage with a PMOS input
 pair that compares the folding node with a reference (vref) and drives the cascode gate.
 The boost inputs sit in wells tied to VDD. The body effect raises their gate-source voltage
 above the cascode's, so their drains stay saturated at the cascode gate. The cascodes are
@@ -36,15 +36,15 @@ Levels read from the loop benches' operating point.
    * - node
      - ota1
      - ota2
-   * - folding nodes (vref)
-     - 0.12 V at slow_cold to 0.22 V at slow_hot
-     - 0.14 to 0.24 V
+   * - folding nodes
+     - 0.12 V at slow_cold to 0.22 V at slow_hot (vref)
+     - 0.14 to 0.20 V (one cascode gate voltage below vcasn)
    * - across the PMOS loads
      - 0.11 V at slow_cold to 0.23 V at slow_hot
-     - 0.13 to 0.26 V
+     - 0.12 to 0.24 V
    * - output common-mode error at the operating point
      - within 1.8 mV
-     - within 5.3 mV
+     - within 1.6 mV
    * - tail and output branch, tt
      - 60 uA and 25 uA
      - 30 uA and 10 uA
@@ -110,6 +110,10 @@ worse of the two. The current is drawn from VDD and IB at the corner's supply.
 The design targets are 66 dB (ota1) and 50 dB (ota2) over the swing, 65 deg for both
 margins in both phases, and about 150 uA and 80 uA at tt. All are met. ota1's gain at
 slow_hot has 1.0 dB of margin, and ota2's ph1 margin at slow_cold has 2.3 deg.
+
+The ota2 columns of this table, of Crossings and of Settling are those of the gain-boosted
+ota2 at commit d9d9099. ota2's present figures are in section ota2 without gain boosting,
+and the crossings were not run again after that change.
 
 Crossings
 ---------
@@ -201,6 +205,102 @@ held to the design targets (0.1% for ota1, 1% for ota2, 1% for int2's sampling).
      - 0.0002
      - below the print resolution
 
+ota2 without gain boosting
+--------------------------
+
+ota2's NMOS cascodes have no boost amplifiers. Their gates take vcasn, the node that
+already biases the mirror cascodes, so the ten boost transistors and their 4 uA go and no
+bias device is added. ota2 holds 44 MOS instead of 54. The folding nodes sit one cascode
+gate-source voltage below vcasn, 0.14 V at slow_cold to 0.20 V at slow_hot.
+
+Without boosting, the folding side's output resistance is the cascode's intrinsic gain
+times the folding node's resistance, and sg13_lv_nmos gives an intrinsic gain of only 18
+to 28 from 0.5 to 2 um. ota2 keeps its 50 dB target over the swing with four changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before
+     - after
+     - reason
+   * - NMOS cascodes
+     - 20 um / 0.5 um, boosted
+     - 20 um / 1.5 um, gate at vcasn
+     - intrinsic gain 29 instead of 18 at tt; at 2 um the folding node's capacitance cost about 18 deg of margin
+   * - input pair
+     - 20 um / 0.4 um
+     - 160 um / 0.8 um
+     - more gm in weak inversion and less conductance at the folding nodes; the larger gate lowers the feedback factor, which adds 3 to 4 deg of margin
+   * - xr_ref
+     - 140 um
+     - 85 um
+     - folding nodes low enough that the cascode on the low output side (0.39 V at 1.08 V) keeps about 0.19 V at slow_hot
+   * - fixed sinks
+     - 22.5 um (11.25 uA)
+     - 20 um (10 uA)
+     - output common-mode error within 1.6 mV at the operating point
+
+The rows allow it because ota2's design target is 50 dB (architecture, section Budgets),
+16 dB below ota1's, and int2's leak is shaped by the loop. With the measured gain, the
+model's SNDR moves by 0.1 dB at most.
+
+The figures were printed by `signoff sim signoff/taimag.toml BENCH --corner CORNER -j 1`
+with BENCH ota2_loop, ota_settling and model, on 2026-12-24, before at commit d9d9099 and
+after at commit efcf637. ota2's current is drawn from VDD and IB at the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ota2_dc_gain, lowest / at zero (dB), before
+     - 72.1 / 72.7
+     - 73.9 / 74.5
+     - 65.0 / 69.1
+     - 74.9 / 75.3
+   * - ota2_dc_gain, lowest / at zero (dB), after
+     - 56.2 / 56.4
+     - 57.8 / 58.0
+     - 52.4 / 53.2
+     - 59.2 / 59.4
+   * - ota2_pm / ota2_cm_pm (deg), before
+     - 69.3 / 79.5
+     - 67.3 / 78.1
+     - 70.9 / 79.6
+     - 68.2 / 80.0
+   * - ota2_pm / ota2_cm_pm (deg), after
+     - 68.7 / 76.5
+     - 70.2 / 74.6
+     - 69.3 / 76.0
+     - 68.2 / 77.0
+   * - ota2 current (uA), before / after
+     - 80.5 / 73.3
+     - 44.5 / 40.8
+     - 86.8 / 79.3
+     - 76.9 / 69.8
+   * - ota2_settling (%), before
+     - 0.0002
+     - 0.0005
+     - 0.046
+     - 0.0001
+   * - ota2_settling (%), after
+     - 0.0009
+     - 0.0032
+     - 0.048
+     - 0.0003
+   * - model_sndr (dB), before / after
+     - 64.60 / 64.50
+     -
+     - 63.42 / 63.38
+     -
+
+Only slow_cold holds ota2_settling to its 1% target, and model_sndr is a row at slow_hot
+alone. int2_sampling read 0.0017% at slow_cold after the change.
+
 int2 input switches
 -------------------
 
@@ -274,6 +374,16 @@ node vdd_chip. With `.options reltol=1e-4` in the bench, all four corners finish
 sizings tried on the way (20 um ota1 cascodes, four times wider DAC switches, a close
 variant of the present ota1 with int1's former switches) stopped the same way at slow_cold, while close neighbours
 finished, so the whole-circuit benches must be watched for the same stop.
+
+ota2's gain without its boosters. With the boosters taken out and nothing else changed,
+ota2's lowest gain read 49.1 dB at tt and 42.3 dB at slow_hot, and its output common-mode
+error grew to -9.3 mV at slow_hot against the bench's 10 mV window. At slow_hot the folding
+nodes sat at 0.30 V, so the cascode on the low output side had 0.10 V across it at 0.3 V
+of differential output, and even at the centre its intrinsic gain was 14. Cascodes 1 um
+long gave about 1.5 dB at the centre, and 2 um long, 40 um wide cascodes about 3 dB at tt,
+at the cost of 30 deg of margin and of the operating point at slow_hot. Sinks and CMFB devices 4 um long lost the operating point (output common mode 28 to
+52 mV low), because they no longer matched the 2 um IB diode. The sizing in section ota2
+without gain boosting holds every row.
 
 DC sweep at fast_cold. ota2 with 30 um boosted cascodes failed the loop bench's DC sweep at
 fast_cold (gmin stepping failed). ota2 keeps 20 um cascodes. The loop benches print no gain

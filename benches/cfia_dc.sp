@@ -13,10 +13,9 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd_chip 0.2
 vground vss_chip 0 0
 
-* bias block, unused outputs loaded by the ota bias diodes
-xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
-xload_ota1 ib_ota1 ib_ota1 vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
-xload_ota2 ib_ota2 ib_ota2 vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
+* bias block, ota output loaded by the ota bias diode
+xbias vdd_chip vss_chip ib_cfia ib_ota vcm_mid bias
+xload_ota ib_ota ib_ota vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * input, 2.5 kohm each side at vexc/2, differential 0, +9 mV, -9 mV
 vin_p source_p 0 pwl(0 0 {ramp} {vexc / 2} {tstep1} {vexc / 2} {tstep1 + 10n} {vexc / 2 + vstep / 2}

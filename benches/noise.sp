@@ -8,10 +8,9 @@ noise
 vsupply vdd_chip 0 {vdd}
 vground vss_chip 0 0
 
-* bias block, unused outputs loaded by the ota bias diodes
-xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
-xload_ota1 ib_ota1 ib_ota1 vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
-xload_ota2 ib_ota2 ib_ota2 vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
+* bias block, ota output loaded by the ota bias diode
+xbias vdd_chip vss_chip ib_cfia ib_ota vcm_mid bias
+xload_ota ib_ota ib_ota vss_chip vss_chip sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * bridge as 2.5 kohm noiseless sources at vexc/2, signal in series on the positive side
 vbridge bridge 0 {vexc / 2}

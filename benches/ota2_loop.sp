@@ -14,18 +14,22 @@ vhi hi 0 {vdd}
 vrt rt 0 1
 xrt rt 0 0 rppd w=1u l=2u ; copy of the cell's break resistor, measures it
 
-* one bias block per copy, unused outputs loaded by the other blocks' bias diodes
-xbias_a VDD VSS ib_cfia_a ib_ota1_a ib_a mid_a bias
+* one bias block per copy, the cfia output loaded by its bias diode
+xbias_a VDD VSS ib_cfia_a ib_a mid_a bias
 xload_cfia_a ib_cfia_a ib_cfia_a VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xload_ota1_a ib_ota1_a ib_ota1_a VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
-xbias_b VDD VSS ib_cfia_b ib_ota1_b ib_b mid_b bias
+xbias_b VDD VSS ib_cfia_b ib_b mid_b bias
 xload_cfia_b ib_cfia_b ib_cfia_b VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-xload_ota1_b ib_ota1_b ib_ota1_b VSS VSS sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
+
+* one ota1 per copy as ota2's bias source, as in place
+* hold its outputs at half the supply and close both of its phases, so that its outputs
+* and its cmfb have a dc path
+vhalf half 0 {vdd/2}
+xota1_a VDD VSS vcm_lo vcm_lo half half mid_a ib_a vbp_a vbl_a vcasp_a vcasn_a hi VSS hi VSS ota1
+xota1_b VDD VSS vcm_lo vcm_lo half half mid_b ib_b vbp_b vbl_b vcasp_b vcasn_b hi VSS hi VSS ota1
 
 * copy a: ph1 connection
 vdd_a VDD sup_a 0
-vib_a ib_a ibo_a 0
-xa sup_a VSS ina_p ina_n oa_p oa_n mid_a ibo_a hi VSS VSS hi ota2
+xa sup_a VSS ina_p ina_n oa_p oa_n mid_a ib_a vbp_a vbl_a vcasp_a vcasn_a hi VSS VSS hi ota2
 vsa_p xa_p oa_p 0
 vsa_n xa_n oa_n 0
 bva_p fa_p xa_p v = v(mvd)
@@ -50,8 +54,7 @@ ldc_a xa.control dc_a 1e12
 
 * copy b: ph2 connection
 vdd_b VDD sup_b 0
-vib_b ib_b ibo_b 0
-xb sup_b VSS inb_p inb_n ob_p ob_n mid_b ibo_b VSS hi hi VSS ota2
+xb sup_b VSS inb_p inb_n ob_p ob_n mid_b ib_b vbp_b vbl_b vcasp_b vcasn_b VSS hi hi VSS ota2
 vsb_p xb_p ob_p 0
 vsb_n xb_n ob_n 0
 bvb_p fb_p xb_p v = v(mvd)
@@ -81,7 +84,9 @@ ldc_b xb.control dc_b 1e12
 
 * starting guesses for the operating point
 .nodeset v(oa_p)=0.55 v(oa_n)=0.55 v(ob_p)=0.55 v(ob_n)=0.55 v(ina_p)=0.3 v(ina_n)=0.3 v(inb_p)=0.3 v(inb_n)=0.3
-.nodeset v(xa.vcasn)=0.55 v(xb.vcasn)=0.55
+.nodeset v(vcasn_a)=0.55 v(vcasn_b)=0.55
+.nodeset v(xota1_a.control)=0.3 v(xota1_b.control)=0.3
+.nodeset v(xota1_a.gate_p)=0.6 v(xota1_a.gate_n)=0.6 v(xota1_b.gate_p)=0.6 v(xota1_b.gate_n)=0.6
 .nodeset v(xa.control)=0.3 v(xb.control)=0.3 v(xa.fold_p)=0.2 v(xa.fold_n)=0.2 v(xb.fold_p)=0.2 v(xb.fold_n)=0.2
 
 * injection masters
@@ -104,13 +109,13 @@ let err_in_a = vin_a - 0.3
 let err_in_b = vin_b - 0.3
 let vod_a = v(oa_p) - v(oa_n)
 let vod_b = v(ob_p) - v(ob_n)
-let i_ua = 1e6*(i(vdd_a) + i(vib_a))
+let i_ua = 1e6*i(vdd_a)
 let op_ok = (abs(err_out_a) lt 0.01) and (abs(err_out_b) lt 0.01) and (abs(err_in_a) lt 0.01) and (abs(err_in_b) lt 0.01) and (abs(vod_a) lt 0.01) and (abs(vod_b) lt 0.01)
 print vin_a vin_b vcm_a vcm_b v(mid_a) err_out_a err_out_b vod_a vod_b i_ua op_ok
 let rbreak = -1/i(vrt)
 set rb = "$&rbreak"
 print rbreak
-print v(xa.fold_p) v(xa.load_p) v(xa.tail) v(xa.control) v(ib_a) v(xa.vref) v(xa.vcasn) v(xa.vcasp)
+print v(xa.fold_p) v(xa.load_p) v(xa.tail) v(xa.control) v(ib_a) v(xota1_a.vref) v(vcasn_a) v(vcasp_a)
 
 * no figure unless the operating point holds
 if op_ok

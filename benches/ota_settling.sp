@@ -51,9 +51,9 @@ rinput_p input_p cfia_outp 1k
 rinput_n input_n cfia_outn 1k
 
 * blocks as in place
-xmodulator vdd_chip vss_chip cfia_outp cfia_outn vcm_lo vcm_mid vrefp_chip vrefn_chip ib_ota1 ib_ota2
+xmodulator vdd_chip vss_chip cfia_outp cfia_outn vcm_lo vcm_mid vrefp_chip vrefn_chip ib_ota
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb quantizer quantizerb modulator
-xbias vdd_chip vss_chip ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xbias vdd_chip vss_chip ib_cfia ib_ota vcm_mid bias
 xload_cfia ib_cfia ib_cfia vss_chip vss_chip sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 xclock vdd_chip vss_chip clk reset chop_d bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb chop chopb clkgen
 
@@ -61,8 +61,7 @@ xclock vdd_chip vss_chip clk reset chop_d bit bitb ph1 ph1b ph1d ph1db ph2 ph2b 
 cw_cfia_outp cfia_outp 0 30f
 cw_cfia_outn cfia_outn 0 30f
 cw_vcm_mid vcm_mid 0 50f
-cw_ib_ota1 ib_ota1 0 30f
-cw_ib_ota2 ib_ota2 0 30f
+cw_ib_ota ib_ota 0 30f
 cw_ph1 ph1 0 40f
 cw_ph1b ph1b 0 40f
 cw_ph1d ph1d 0 40f

@@ -38,13 +38,12 @@ rstepb vdd_chip stepb 1k
 rchop vdd_chip chop 1k
 rchopb chopb 0 1k
 
-xbias vdd_chip 0 ib_cfia ib_ota1 ib_ota2 vcm_mid bias
+xbias vdd_chip 0 ib_cfia ib_ota vcm_mid bias
 xmux vdd_chip 0 bridge_p bridge_n inp inn vrefp vrefn vcm_lo ser serb short shortb step stepb testmux
 xcfia vdd_chip 0 inp inn outp outn vcm_lo ib_cfia chop chopb cfia
 
-* ota bias loads, nmos diodes as in the blocks
-xload_ota1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
-xload_ota2 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
+* ota bias load, nmos diode as in ota1
+xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * int1 input network as load
 cload_p outp 0 0.5p

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IB_CFIA IB_OTA1 IB_OTA2 VCM_MID
+.subckt bias VDD VSS IB_CFIA IB_OTA VCM_MID
 
 * beta multiplier core, K = 4
 xmn1 vbn vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; near weak inversion, 0.35 V gate at 1.08 V
@@ -9,8 +9,7 @@ xmp4 vbp vbp VDD VDD sg13_lv_pmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=24.6u pd=24
 
 * output mirrors, 5/6 of the core
 xmp5 IB_CFIA vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=5 as=3p ad=3p ps=20.6u pd=20.6u ; five units, 10 uA at tt
-xmp6 IB_OTA1 vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=5 as=3p ad=3p ps=20.6u pd=20.6u ; five units, 10 uA at tt
-xmp7 IB_OTA2 vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=5 as=3p ad=3p ps=20.6u pd=20.6u ; five units, 10 uA at tt
+xmp6 IB_OTA vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=5 as=3p ad=3p ps=20.6u pd=20.6u ; five units, 10 uA at tt
 
 * start-up
 * sense stays high until mn1 conducts, so ms3 pulls vbp low only while the core is off

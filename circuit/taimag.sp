@@ -5,11 +5,11 @@ xmux VDD VSS INP INN CFIA_INP CFIA_INN VREFP VREFN VCM_LO SER SERB SHORT SHORTB 
 xcfia VDD VSS CFIA_INP CFIA_INN CFIA_OUTP CFIA_OUTN VCM_LO IB_CFIA CHOP CHOPB cfia
 
 * modulator
-xmodulator VDD VSS CFIA_OUTP CFIA_OUTN VCM_LO VCM_MID VREFP VREFN IB_OTA1 IB_OTA2
+xmodulator VDD VSS CFIA_OUTP CFIA_OUTN VCM_LO VCM_MID VREFP VREFN IB_OTA
 + PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB BIT BITB modulator
 
 * bias and clocks
-xbias VDD VSS IB_CFIA IB_OTA1 IB_OTA2 VCM_MID bias
+xbias VDD VSS IB_CFIA IB_OTA VCM_MID bias
 xclock VDD VSS CLK RST_N CHOP_D BIT BITB PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB CHOP CHOPB clkgen
 
 * test switch drivers
@@ -31,8 +31,7 @@ cw_cfia_outn CFIA_OUTN VSS 30f
 cw_vcm_lo VCM_LO VSS 50f
 cw_vcm_mid VCM_MID VSS 50f
 cw_ib_cfia IB_CFIA VSS 20f
-cw_ib_ota1 IB_OTA1 VSS 30f
-cw_ib_ota2 IB_OTA2 VSS 30f
+cw_ib_ota IB_OTA VSS 30f
 cw_chop_d CHOP_D VSS 20f
 cw_chop CHOP VSS 40f
 cw_chopb CHOPB VSS 40f

@@ -38,14 +38,15 @@ first landing).
      - the transient reaches its stop time and every edge and level measure succeeds
      - no settling or sampling figure
 
-cfia_dc, noise and cfia_loop take IB_CFIA from the bias block. Its IB_OTA1 and IB_OTA2
-outputs are loaded by the OTAs' own bias diode (sg13_lv_nmos, 20 um by 2 um, four
-fingers), and VCM_MID by its own decoupling only. The diode was 10 um by 2 um with two
-fingers before the OTAs were boosted. After the change cfia_loop and noise at tt read the
-same figures to four digits, and cfia_dc and startup were not run again. The startup bench loads them the same
-way. In ota1_loop and ota2_loop the unused outputs of each bias block are loaded by the
-other blocks' diodes, IB_CFIA by cfia_amp's (6 um by 3 um), and ota2_loop takes its
-current from IB_OTA2, where it took IB_OTA1 before.
+cfia_dc, noise and cfia_loop take IB_CFIA from the bias block. Its IB_OTA output is
+loaded by ota1's bias diode (sg13_lv_nmos, 20 um by 2 um, four fingers), and VCM_MID by its
+own decoupling only. The startup bench loads them the same way. In ota1_loop and ota2_loop
+the IB_CFIA output of each bias block is loaded by cfia_amp's diode (6 um by 3 um).
+
+ota2 takes its bias voltages from ota1, so ota2_loop holds one ota1 per copy as ota2's bias
+source. That ota1 has its inputs at VCM_LO, its outputs held at half the supply by a bench
+source and both of its phases closed, so that its outputs and its CMFB have a DC path.
+ota2_loop reads ota2's current from VDD alone, since ota2 draws nothing from IB.
 
 Chopper ripple windows
 ----------------------

@@ -5,7 +5,9 @@ ota1 and ota2 are two sizings of one fully differential folded cascode. A PMOS i
 at 0.3 V common mode feeds NMOS folding sinks, which are split between a fixed share and a
 share set by the switched-capacitor CMFB. ota1's NMOS cascodes are gain-boosted, ota2's
 take a fixed gate bias, and the PMOS cascodes and loads are plain, long and wide. ota2
-carries half of ota1's tail current.
+carries half of ota1's tail current. ota2 has no bias network of its own. It takes ota1's
+IB diode and ota1's tail, load and cascode gate voltages, so the bias block sends one
+reference current to both OTAs.
 
 Each of ota1's NMOS cascodes has its own boost amplifier, a five-transistor stage with a PMOS input
 pair that compares the folding node with a reference (vref) and drives the cascode gate.
@@ -38,13 +40,13 @@ Levels read from the loop benches' operating point.
      - ota2
    * - folding nodes
      - 0.12 V at slow_cold to 0.22 V at slow_hot (vref)
-     - 0.14 to 0.20 V (one cascode gate voltage below vcasn)
+     - 0.16 to 0.22 V (one cascode gate voltage below ota1's vcasn)
    * - across the PMOS loads
      - 0.11 V at slow_cold to 0.23 V at slow_hot
-     - 0.12 to 0.24 V
+     - 0.09 to 0.19 V
    * - output common-mode error at the operating point
      - within 1.8 mV
-     - within 1.6 mV
+     - within 3.5 mV
    * - tail and output branch, tt
      - 60 uA and 25 uA
      - 30 uA and 10 uA
@@ -301,6 +303,181 @@ after at commit efcf637. ota2's current is drawn from VDD and IB at the corner's
 Only slow_cold holds ota2_settling to its 1% target, and model_sndr is a row at slow_hot
 alone. int2_sampling read 0.0017% at slow_cold after the change.
 
+One bias network for both OTAs
+------------------------------
+
+ota2's bias network (15 MOS and two rppd) and the bias block's second OTA mirror are gone.
+ota1 exports its bias voltages through four ports, and ota2 takes them with ota1's IB
+node. The modulator wires them as below, with a 20 fF wire estimate on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - set in ota1 by
+     - drives in ota2
+   * - IB_OTA
+     - the IB diode, 10 uA from the bias block
+     - fixed sinks and the CMFB refresh
+   * - OTA_VBP
+     - the tail diode (0.5 uA/um)
+     - tail
+   * - OTA_VBL
+     - the load diode under a replica cascode (1/6 uA/um)
+     - loads
+   * - OTA_VCASP
+     - xr_pcas and xmp_pcas
+     - PMOS cascodes
+   * - OTA_VCASN
+     - xr_ref and xmn_ref
+     - NMOS cascodes
+
+Every ota2 device that mirrors a bias device runs at that device's current density. The
+tail (60 um) and the sinks (20 um, trimmed) already did. The loads were 40 um at ota2's own
+load density and are now 60 um at ota1's, for 10 uA each. The PMOS cascodes (30 um at
+10 uA) match the replica cascode over ota1's load diode, so ota2's loads see the diode's
+drain voltage. ota1's vcasn sits higher than ota2's did, because ota1's vref resistor is
+longer, so ota2's NMOS cascodes were narrowed from 20 to 10 um. At twice the current
+density their gate-source voltage rises with vcasn, and the folding nodes sit at 0.16 to
+0.22 V, about 0.02 V above their level under ota2's own vcasn. The bias block keeps its core and one output mirror, IB_OTA. The whole
+circuit holds 26 MOS and two rppd fewer than before these two changes (see the count
+below).
+
+The rows allow it because the OTA bias devices carry only DC, and ota2's gates add no DC
+load to ota1's bias chain. The figures were printed by `signoff sim
+signoff/taimag.toml BENCH --corner CORNER` (one core a run for the loop, settling, startup
+and model benches, three for cfia_dc's 40 samples) on 2026-12-24, before at commit efcf637
+and after at commit d228b1a. ota1_loop, startup and cfia_dc read the same circuit at
+efcf637 as at d9d9099 and were run at d9d9099. ota2's current before includes the 10 uA
+that it took from IB. After, ota2 draws nothing from IB and ota2_loop reads VDD alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ota1_dc_gain (dB), before / after
+     - 71.6 / 71.6
+     - 73.0 / 73.0
+     - 67.0 / 67.0
+     - 74.2 / 74.2
+   * - ota1_pm / ota1_cm_pm (deg), before and after
+     - 78.5 / 86.1
+     - 76.6 / 84.6
+     - 79.1 / 85.5
+     - 77.6 / 87.0
+   * - ota2_dc_gain, lowest / at zero (dB), before
+     - 56.2 / 56.4
+     - 57.8 / 58.0
+     - 52.4 / 53.2
+     - 59.2 / 59.4
+   * - ota2_dc_gain, lowest / at zero (dB), after
+     - 56.0 / 56.2
+     - 57.0 / 57.2
+     - 51.3 / 53.5
+     - 58.5 / 58.7
+   * - ota2_pm / ota2_cm_pm (deg), before
+     - 68.7 / 76.5
+     - 70.2 / 74.6
+     - 69.3 / 76.0
+     - 68.2 / 77.0
+   * - ota2_pm / ota2_cm_pm (deg), after
+     - 69.4 / 76.3
+     - 70.6 / 73.8
+     - 70.0 / 75.6
+     - 68.9 / 77.0
+   * - ota2 current (uA), before / after
+     - 73.3 / 51.4
+     - 40.8 / 27.8
+     - 79.3 / 55.9
+     - 69.8 / 48.6
+   * - ota1_settling (%), before / after
+     - 0.00006 / stopped (0.0022 with a 0.5 ns step)
+     - 0.033 / 0.047
+     - 0.0038 / 0.0082
+     - 0.0003 / 0.0005
+   * - ota2_settling (%), before / after
+     - 0.0009 / stopped (0.0038 with a 0.5 ns step)
+     - 0.0032 / 0.014
+     - 0.048 / 0.030
+     - 0.0003 / 0.0002
+   * - int2_sampling (%), before / after
+     - 0.0003 / stopped (0.0003 with a 0.5 ns step)
+     - 0.0017 / 0.0048
+     - 0.0002 / 0.0002
+     - 0.00005 / 0
+   * - startup, core current (uA), before and after
+     - 12.25
+     - 7.58
+     - 13.31
+     - 11.52
+   * - startup_cfia_common_mode (mV, six cases), before and after
+     - 11.5
+     - 15.3
+     - 7.8
+     - 14.6
+   * - offset_mc (uV, 40 samples), before / after
+     - -4.8 to 7.8 / -8.9 to 6.6
+     -
+     -
+     -
+   * - gain_mc (V/V, 40 samples), before / after
+     - 19.853 to 20.109 / 19.828 to 20.105
+     -
+     -
+     -
+   * - model_sndr (dB), before / after
+     - 64.50 / 64.64
+     -
+     - 63.38 / 63.42
+     -
+
+The startup figures agree to the last digit printed in all six cases at every corner.
+cfia_dc's nominal circuit is unchanged, but its 40 samples draw differently, because the
+bias block holds one MOS fewer and the bench one diode fewer. The settling rows are held at
+slow_cold only. At tt the ota_settling run stopped with 'timestep too small' at 0.553 us,
+in the supply ramp, at node vdd_chip. The same deck with a 0.5 ns maximum step finished,
+and its figures stand in the table. The stop was not traced further.
+
+ota1's settling error at slow_cold rose from 0.033% to 0.047% against its 0.1% target,
+because ota2's slewing kicks the shared gates. In test a of the settling bench, vcasn moves
+by up to 11 mV and IB_OTA by 2 mV, and both settle to within 1 mV in about 60 ns. With ota2's bias
+ports fed through ideal buffers (a diagnostic deck, not a bench of the project) ota1 read
+0.032%. Buffering vbp alone or vbl alone gave 0.042% and 0.043%. A 1 pF capacitor from
+every shared net to VSS gave 0.034%, and 4 pF gave 0.011%. From vbp and vbl to VDD, 1 pF
+gave 0.066%, worse than none. No decoupling capacitor was added, since the row holds with
+more than twice its margin and the cheap fixes pull in both directions.
+
+MOS count of the taimag subcircuit, kit cells counted by their MOS, from the schematics and
+with the drawn core extracted (22 MOS in place of 32):
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - ota2
+     - bias
+     - taimag, schematic
+     - taimag, extracted core
+   * - d9d9099
+     - 54
+     - 10
+     - 375
+     - 365
+   * - efcf637 (no boosters in ota2)
+     - 44
+     - 10
+     - 365
+     - 355
+   * - d228b1a (one OTA bias network)
+     - 29
+     - 9
+     - 349
+     - 339
+
 int2 input switches
 -------------------
 
@@ -384,6 +561,18 @@ long gave about 1.5 dB at the centre, and 2 um long, 40 um wide cascodes about 3
 at the cost of 30 deg of margin and of the operating point at slow_hot. Sinks and CMFB devices 4 um long lost the operating point (output common mode 28 to
 52 mV low), because they no longer matched the 2 um IB diode. The sizing in section ota2
 without gain boosting holds every row.
+
+ota2's gain under ota1's vcasn. With ota2's 20 um cascodes on ota1's vcasn, the folding
+nodes rose by about 0.06 V and ota2's lowest gain read 49.2 dB at slow_hot. Cascodes of
+5, 7.5 and 10 um (1.5 um long) read 49.9, 51.1 and 51.3 dB there, and 10 um by 2 um read
+51.6 dB at 65.7 deg of margin at fast_cold. 10 um by 1.5 um was kept.
+
+Operating point of ota2_loop with ota1 as its bias source. With ota1's outputs left free
+and both of its phases closed, the operating point failed at slow_cold and fell back to a
+transient one with ota2's inputs at 0.82 V, and other cascode sizes lost it at tt and
+fast_cold. ota1's outputs swung up to 90 mV from VCM_MID through its refresh switches.
+A bench source now holds ota1's outputs at half the supply, with starting guesses for its
+boost gates and CMFB node, and every corner converges without the transient fallback.
 
 DC sweep at fast_cold. ota2 with 30 um boosted cascodes failed the loop bench's DC sweep at
 fast_cold (gmin stepping failed). ota2 keeps 20 um cascodes. The loop benches print no gain

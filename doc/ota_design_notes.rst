@@ -578,11 +578,78 @@ DC sweep at fast_cold. ota2 with 30 um boosted cascodes failed the loop bench's 
 fast_cold (gmin stepping failed). ota2 keeps 20 um cascodes. The loop benches print no gain
 unless the sweep covers at least 30 points of the swing.
 
-Not yet run
------------
+Whole-circuit run
+-----------------
 
-The whole-circuit benches (modulator and testmode) were not run with these OTAs and int1
-switches. ota1 and ota2 have 18 MOS more each, about 406 MOS in the whole circuit, so a
-whole-circuit clock will cost roughly 10% more. The clkgen bench was run at all four
-corners with int1's heavier gate loads (Clock generator, section Results). cfia_dc and
-startup were not run again after their stand-in for the OTAs' IB diode was changed.
+The modulator bench was run once at tt on the circuit without ota2's boosters and with one
+OTA bias network (`signoff sim signoff/taimag.toml modulator --corner tt -j 2`, commit
+d228b1a, 2026-12-24), and the same command on commit d9d9099 the same day, in a separate
+work tree, while the machine carried about twice the load. Both polarities finished
+without a stop. The times are ngspice's transient analysis time for one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - d9d9099, +9 / -9 mV
+     - d228b1a, +9 / -9 mV
+   * - mean error (%FS)
+     - +0.436 / -0.436
+     - +0.448 / -0.436
+   * - power_mw
+     - 0.717 / 0.717
+     - 0.682 / 0.682
+   * - chop_period_clocks
+     - 32 / 32
+     - 32 / 32
+   * - cfia_cm_reset_mv
+     - 39.2 / 37.8
+     - 39.6 / 39.8
+   * - model agreement (%FS)
+     - +0.036 / -0.048
+     - +0.012 / -0.036
+   * - transient analysis time (s)
+     - 1395.4 / 1370.9
+     - 1128.3 / 1109.5
+   * - transient iterations
+     - 573 403 / 573 890
+     - 575 326 / 574 987
+   * - transient time points
+     - 177 022 / 177 213
+     - 177 617 / 177 528
+
+The iterations moved by 0.3%, so the saving is the device load. Because the two runs saw
+different loads, the timed 64-clock run (the bench's deck from each run above with its stop
+at 64 clocks after reset, 76.8 running clocks, +9 mV, tt) was run for both side by side
+with `ngspice -b`, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - MOS (extracted core)
+     - transient time (s)
+     - Newton iterations
+     - time points
+     - per running clock
+   * - d9d9099
+     - 365
+     - 339.4
+     - 151 731
+     - 46 767
+     - 4.42 s
+   * - d228b1a
+     - 339
+     - 308.4
+     - 151 744
+     - 46 765
+     - 4.02 s
+
+A running clock costs 91% of what it did, about the ratio of the MOS counts (93%).
+
+noise and cfia_loop, which hold the bias block, were run at the four corners on commit
+d228b1a and read 18.7, 18.2, 23.0 and 15.2 nV/rtHz and a loop gain of 57.2, 61.5, 49.0
+and 56.3 dB at tt, slow_cold, slow_hot and fast_cold, as in the clean CI run of commit
+f2bb03c. The testmode bench, the modulator bench at the other corners and the crossings
+were not run with these changes.
+

@@ -435,8 +435,10 @@ beside four testmode runs on eight cores, 2026-12-24:
 
 A running clock costs 94% of what it did, and the iterations moved by 0.4%, so the saving
 is the device load alone. With no simulator setting taken (section Simulator settings),
-the goal of 75% is not met. The other devices that the architecture names for it, ota2's
-boost amplifiers and a second OTA bias network, pay for the choppers of ota1, and the
+the goal of 75% is not met. ota2's boost amplifiers and its own bias network have since
+gone (OTA design notes, section One bias network for both OTAs), 339 MOS in place of 365,
+and the same timed run read 4.02 s a running clock against 4.42 s side by side (OTA design
+notes, section Whole-circuit run). Those devices pay for the choppers of ota1, and the
 controller's waits (32 and 16 clocks, 64 of testmode's 601) were not shortened, since no
 bench measures how long the bias and the CFIA take to settle after a reset released as the
 supply reaches its level.

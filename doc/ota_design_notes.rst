@@ -345,8 +345,8 @@ below).
 
 The rows allow it because the OTA bias devices carry only DC, and ota2's gates add no DC
 load to ota1's bias chain. The figures were printed by `signoff sim
-signoff/taimag.toml BENCH --corner CORNER` (one core a run for the loop, settling, startup
-and model benches, three for cfia_dc's 40 samples) on 2026-12-24, before at commit efcf637
+signoff/taimag.toml BENCH --corner CORNER` (one core a run for the loop, settling and
+model benches, one or three for startup's six cases, three for cfia_dc's 40 samples) on 2026-12-24, before at commit efcf637
 and after at commit d228b1a. ota1_loop, startup and cfia_dc read the same circuit at
 efcf637 as at d9d9099 and were run at d9d9099. ota2's current before includes the 10 uA
 that it took from IB. After, ota2 draws nothing from IB and ota2_loop reads VDD alone.

@@ -26,15 +26,19 @@ rreference_p reference_p vrefp_chip 50
 rreference_n reference_n vrefn_chip 50
 
 * tester clock from time zero and reset released after the ramp, 1 ns edges through 50 ohm
-* draw each edge as ten straight pieces: their corners are breakpoints, so no step inside an
-* edge is longer than 0.1 ns, and a step rejected there leaves ngspice no solve to blow up
-vclock clock_source 0 pwl(0 0 {period / 2} 0
-+ {period / 2 + 0.1n} {0.1 * vdd} {period / 2 + 0.2n} {0.2 * vdd} {period / 2 + 0.3n} {0.3 * vdd} {period / 2 + 0.4n} {0.4 * vdd} {period / 2 + 0.5n} {0.5 * vdd}
-+ {period / 2 + 0.6n} {0.6 * vdd} {period / 2 + 0.7n} {0.7 * vdd} {period / 2 + 0.8n} {0.8 * vdd} {period / 2 + 0.9n} {0.9 * vdd} {period / 2 + 1.0n} {1.0 * vdd}
-+ {period} {vdd}
-+ {period + 0.1n} {0.9 * vdd} {period + 0.2n} {0.8 * vdd} {period + 0.3n} {0.7 * vdd} {period + 0.4n} {0.6 * vdd} {period + 0.5n} {0.5 * vdd}
-+ {period + 0.6n} {0.4 * vdd} {period + 0.7n} {0.3 * vdd} {period + 0.8n} {0.2 * vdd} {period + 0.9n} {0.1 * vdd} {period + 1.0n} {0.0 * vdd}
-+ {1.5 * period} 0) r={period / 2}
+* draw each edge as ten pulses in series, each a tenth of vdd and 0.1 ns long, one after
+* another: their corners are breakpoints, so no step inside an edge is longer than 0.1 ns,
+* and a step rejected there leaves ngspice no solve to blow up
+vclock0 clock_source clock_piece1 pulse(0 {vdd / 10} {period / 2} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock1 clock_piece1 clock_piece2 pulse(0 {vdd / 10} {period / 2 + 0.1n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock2 clock_piece2 clock_piece3 pulse(0 {vdd / 10} {period / 2 + 0.2n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock3 clock_piece3 clock_piece4 pulse(0 {vdd / 10} {period / 2 + 0.3n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock4 clock_piece4 clock_piece5 pulse(0 {vdd / 10} {period / 2 + 0.4n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock5 clock_piece5 clock_piece6 pulse(0 {vdd / 10} {period / 2 + 0.5n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock6 clock_piece6 clock_piece7 pulse(0 {vdd / 10} {period / 2 + 0.6n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock7 clock_piece7 clock_piece8 pulse(0 {vdd / 10} {period / 2 + 0.7n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock8 clock_piece8 clock_piece9 pulse(0 {vdd / 10} {period / 2 + 0.8n} 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclock9 clock_piece9 0 pulse(0 {vdd / 10} {period / 2 + 0.9n} 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rreset reset_source rst_n 50

@@ -439,10 +439,11 @@ is the device load alone. With no simulator setting taken (section Simulator set
 the goal of 75% is not met. ota2's boost amplifiers and its own bias network have since
 gone (OTA design notes, section One bias network for both OTAs), 339 MOS in place of 365,
 and the same timed run read 4.02 s a running clock against 4.42 s side by side (OTA design
-notes, section Whole-circuit run). Those devices pay for the choppers of ota1, and the
-controller's waits (32 and 16 clocks, 64 of testmode's 601) were not shortened, since no
-bench measures how long the bias and the CFIA take to settle after a reset released as the
-supply reaches its level.
+notes, section Whole-circuit run). The architecture also counted those devices against
+ota1's choppers; taken here for the running clock, the choppers must be paid for by other
+devices. The controller's waits (32 and 16 clocks, 64 of testmode's 601) were not
+shortened: the architecture sets them, and no bench measures how long the bias and the
+CFIA take to settle after a reset released as the supply reaches its level.
 
 Clean run with the hand-written flop
 ------------------------------------
@@ -620,4 +621,85 @@ the change, side by side, 2026-12-24) read the same offsets to the last digit, g
 within 0.00003 of each other (19.904 to 20.077 both), gain_sampled within 0.002 (20.239
 to 20.397 with the change, 20.237 to 20.396 without) and the same ripple, in 182.7 s of
 run time against 246.0 s, 26% less.
+
+Fewer OTA devices
+-----------------
+
+ota2 lost its gain-boost amplifiers and its own bias chain: its NMOS cascodes take a fixed
+gate bias, and it takes its tail, load and cascode gate voltages and its sink mirror from
+ota1's bias chain, so the bias block has one OTA output in place of two (note OTA design
+notes, sections ota2 without gain boosting and after it). ota2 holds 29 MOS in place of
+54 and the bias block 9 in place of 10, so the circuit holds 339 MOS as simulated, with the
+drawn core's 22, in place of 365.
+
+Tester clock edges in pieces
+----------------------------
+
+With the merged OTAs and the 4 ns cap, the modulator deck at tt and -9 mV stopped with
+'timestep too small' at 6.2503 us, 0.25 ns into a falling edge of the tester clock, and
+stopped there again when rerun alone. The whole-circuit benches now draw each 1 ns edge of
+the tester clock as ten pieces of 0.1 ns: ten PULSE sources in series, each a tenth of VDD,
+each edge 0.1 ns after the one before, the same waveform as the single PULSE source. Every
+corner is a breakpoint, and ngspice takes the first step after a breakpoint at a tenth of
+the distance to the next one, so no step inside an edge is longer than 0.1 ns. The same
+deck run 30 and 40 clocks after reset (tt, -9 mV, ngspice on the deck that `signoff sim`
+wrote for commit 5ecd48d, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tester clock
+     - result
+     - Newton iterations
+     - accepted / rejected points
+   * - one PULSE source, 30 clocks
+     - stopped at 6.2503 us
+     - 140 746 to the stop
+     - 14 551 / 5602 to the stop
+   * - PWL source repeated every period, ten pieces an edge, 30 clocks
+     - finished at 6.6875 us
+     - 77 396
+     - 18 097 / 5279
+   * - ten PULSE sources in series, 40 clocks
+     - finished at 8.25 us, one clock rise a period, 1.2001 V at most
+     - 96 307
+     - 22 549 / 6564
+
+The PWL source came first and was dropped. Its repeat (`r=`) returned VDD for one time
+point at a period boundary, 17.109375 us into the tt run at -9 mV of the whole modulator
+bench, so the clock pin spiked to 1.15 V just before a rising edge and the bench found a
+clock period without a ph2d edge. The series PULSE sources have no repeat of their own to
+get wrong, and the three runs cost the same a clock within 1%.
+
+Timed 64-clock runs
+-------------------
+
+The timed 64-clock run (the modulator deck stopped 64 clocks after reset, 76.8 running
+clocks, tt, both polarities) ran on a copy of commit aa5b146 (365 MOS, 1 ns cap, PULSE
+clock) and a copy of commit 142cc8f (339 MOS, 4 ns cap, the PWL clock of section Tester
+clock edges in pieces, which the series PULSE sources replaced at the same cost), the four
+runs side by side beside the eight whole-circuit runs of commit 142cc8f and two other
+ngspice runs, about twelve runs on eight cores, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit and settings
+     - transient time (s), +9 / -9 mV
+     - Newton iterations
+     - time points
+   * - 365 MOS, 1 ns cap (commit aa5b146)
+     - 741.0 / 758.1
+     - 151 731 / 152 090
+     - 46 767 / 46 882
+   * - 339 MOS, 4 ns cap, PWL clock in pieces (commit 142cc8f)
+     - 661.4 / 665.4
+     - 141 742 / 141 973
+     - 42 827 / 42 900
+
+A running clock costs 88% of the one of commit aa5b146 (6.6% fewer iterations and 7.1%
+fewer MOS), and with the 94% of section Fewer devices where timing is not analog, about
+83% of the one of commit 9a5f0ee. The goal of 75% is not met. The times are twice those of
+an idle machine, since twelve runs shared eight cores; the ratio between the two rows, run
+side by side, is the figure.
 

@@ -63,9 +63,10 @@ slow_n outn 0 pull_low 0 pull_switch
 .control
 set num_threads=1
 
-* step at most ramp/10000: the cfia leaves its outputs-high state near 0.66 V on the
-* 1 ms ramp in a fast snap, where ramp/500 stopped at fast_cold and ramp/5000 at slow_cold
-let t_max = ramp / 10000
+* step at most ramp/20000: the cfia leaves its outputs-high state near 0.66 V on the
+* 1 ms ramp in a fast snap, where ramp/500 stopped at fast_cold and ramp/5000 at slow_cold,
+* and with the bias core held off ramp/10000 stopped at fast_cold
+let t_max = ramp / 20000
 if t_max < 20e-9
   let t_max = 20e-9
 end

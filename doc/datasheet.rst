@@ -95,7 +95,7 @@ Every row of the specification, with its limit, its figure at each corner and th
 margin left. The source is the netlist that the figure was read on: transistors means every
 block at transistor level with the drawn CFIA core extracted.
 
-Every figure is from the clean CI run of commit f2bb03c on 2026-12-24 (`.ci/run` on a
+Every figure is from the clean CI run of commit d578f4f on 2026-12-24 (`.ci/run` on a
 clean clone with an empty HOME, 8 cores), with the drawn CFIA core extracted and its
 parallel fingers merged, except model_sndr at tt, which the sign-off judges at slow_hot
 only, from `signoff sim signoff/taimag.toml model --corner tt` on the same commit. 'stopped'
@@ -114,19 +114,18 @@ marks a run that ended with 'timestep too small' (note Transient stops).
      - source, margin
    * - mean_typ, mean: error at +9 / -9 mV (%FS)
      - 2 at tt, 3
-     - +0.436 / -0.436
-     - +0.581 / stopped
-     - +0.642 / -0.642
-     - +0.303 / -0.266
-     - transistors; 1.56 %FS (mean_typ at tt); slow_cold -9 mV stopped, -0.557 with a 0.5 ns
-       step (make stops)
+     - +0.436 / -0.424
+     - +0.569 / -0.545
+     - +0.630 / -0.630
+     - +0.279 / -0.291
+     - transistors; 1.56 %FS (mean_typ at tt)
    * - power (mW)
      - 1.1 at tt
-     - 0.717, 0.744 with the logic
+     - 0.682, 0.709 with the logic
      -
      -
      -
-     - transistors; the logic's 27 uW is the flow's estimate; 0.36 mW
+     - transistors; the logic's 27 uW is the flow's estimate; 0.39 mW
    * - noise, noise_stretch (nV/rtHz, 175 to 225 kHz)
      - 30, stretch 18
      - 18.7
@@ -137,17 +136,17 @@ marks a run that ended with 'timestep too small' (note Transient stops).
    * - offset_mc (uV, 40 samples)
      - 60
      -
-     - -4.9 to 10.3
-     - -12.2 to 14.7
+     - -12.4 to 10.0
+     - -19.7 to 13.4
      -
-     - extracted core; 45.3 uV
+     - extracted core; 40.3 uV
    * - gain_mc (V/V, 40 samples)
      - 19.6 to 20.4
      -
-     - 19.840 to 20.170
-     - 19.865 to 20.112
+     - 19.843 to 20.186
+     - 19.831 to 20.109
      -
-     - extracted core; 0.230 V/V
+     - extracted core; 0.214 V/V
    * - cfia_pm / cfia_cm_pm (deg)
      - 55
      - 80.7 / 67.0
@@ -164,11 +163,11 @@ marks a run that ended with 'timestep too small' (note Transient stops).
      - transistors; 16.6 deg
    * - ota2_pm / ota2_cm_pm (deg)
      - 60
-     - 69.3 / 79.5
-     - 67.3 / 78.1
-     - 70.9 / 79.6
-     - 68.2 / 80.0
-     - transistors; 7.3 deg
+     - 69.4 / 76.3
+     - 70.6 / 73.8
+     - 70.0 / 75.6
+     - 68.9 / 77.0
+     - transistors; 8.9 deg
    * - startup, bias core current (uA)
      - 5
      - 12.3
@@ -178,25 +177,25 @@ marks a run that ended with 'timestep too small' (note Transient stops).
      - transistors; 2.6 uA
    * - test_short / test_step (ones in 256)
      - 128 / 160, +-5
-     - 128 / 161
-     - 127 / 161
+     - 128 / 159
      - 128 / 160
-     - 128 / 160
+     - 129 / 160
+     - 129 / 160
      - transistors with the controller; 4
    * - model_sndr, stretch (dB, -6 dBFS, 25 kHz)
      - 53, stretch 58
-     - 64.60
+     - 64.63
      -
-     - 63.42
+     - 63.32
      -
-     - model, parameters from this corner's block runs; 10.42 dB (stretch met by 5.42)
+     - model, parameters from this corner's block runs; 10.32 dB (stretch met by 5.32)
    * - model_agree (%FS, model minus transistors at +9 / -9 mV)
      - +-1
-     - +0.036 / -0.048
+     - +0.036 / -0.061
      -
-     - +0.085 / -0.097
+     - +0.097 / -0.109
      -
-     - model and transistors; 0.90 %FS
+     - model and transistors; 0.89 %FS
    * - logic_bench, logic_reset (failures, unknown outputs)
      - 0, 0
      - 0, 0
@@ -227,7 +226,7 @@ Plots
 -----
 
 The plots are made by `python -m taimag.plots doc RUN ...` (python/taimag/plots.py) from
-the run folder of the clean CI run of commit f2bb03c on 2026-12-24
+the run folder of the clean CI run of commit d578f4f on 2026-12-24
 (build/signoff/taimag) and of the model run at tt on the same commit: noise at each corner,
 the model at tt and slow_hot, the modulator at both, and testmode at every corner.
 

@@ -164,14 +164,16 @@ input bridge) was read against the whole plan. Findings continue the numbering.
      - Divider in the RTL, one retiming flop, RC delays in clkgen (388 to 82 MOS), 12 rppd
        in the testmux string, klu.
      - modulator run times (note Simulation time)
-     - not met: 4.1 s a clock at tt in the timed 64-clock run, with the 1 ns step every
-       corner needs, against a goal of 2.5 s; the attempts are recorded
+     - not met: 4.1 s a clock at tt in the timed 64-clock run with the 1 ns step, against
+       a goal of 2.5 s, and 88% of that with the 4 ns cap and 339 MOS (R49); the attempts
+       are recorded
    * - R17
      - Whole-circuit runs stopped with 'timestep too small' at clock edges.
      - blocks every whole-circuit row
      - The input bridge has a band. The stop was traced to ngspice retrying a rejected
-       step from a solution that the OSDI models blew up; the benches keep trtol at 1 and
-       cap the step at 1 ns.
+       step from a solution that the OSDI models blew up; the benches keep trtol at 1,
+       cap the step at 4 ns and build each tester clock edge from ten 0.1 ns pieces, so no
+       step inside an edge exceeds 0.1 ns (it was a 1 ns cap until commit dd449d0).
      - modulator and testmode at every corner (note Transient stops)
      - open: rarer, but the slow_cold -9 mV modulator run stopped at 30.16 us and the
        slow_cold testmode run at 44.46 us; a 0.5 ns step moved the stop to slow_cold at
@@ -423,9 +425,9 @@ specification and the lock. Findings continue the numbering.
        stops` reruns the stopped cases with a 0.5 ns step; the stops of each clean run
        are counted.
      - note Transient stops
-     - met as planned: the clean CI run of commit f2bb03c stopped once in 12 long runs
-       (modulator, slow_cold, -9 mV), its three rows stand as 'tool:' rows, and `make
-       stops` finished it with a 0.5 ns step
+     - met as planned: the clean CI run of commit f2bb03c stopped once in 12 long runs,
+       and that of commit d578f4f, with the tester clock's edges in ten pieces, in none of
+       12; with the start-up fault planted, one startup run stopped (R46)
    * - R45
      - ota1's flicker noise is in band and in neither the noise row nor the model.
      - in-band noise 1.4 times the figure given
@@ -440,8 +442,10 @@ specification and the lock. Findings continue the numbering.
        the startup bench runs one case a run on the sparse solver, so the faulty runs finish
        and fail the row.
      - signoff's fault check in every CI
-     - met: the clean CI run of commit f2bb03c caught all four faults, the int1 fault at
-       43.65 dB and the start-up fault in 12 of 24 runs
+     - open: the clean CI run of commit f2bb03c caught all four faults; that of commit
+       d578f4f caught three, and the start-up fault's run at fast_cold with the 1 ms ramp
+       stopped, so its row was an error; the startup bench's step cap is halved for it,
+       shown on `signoff sim` runs and not yet in a whole clean CI run
    * - R47
      - A clean CI run took 90 minutes on one machine and 179 on one 2.4 times slower,
        where the startup bench also passed its run limit.
@@ -450,8 +454,10 @@ specification and the lock. Findings continue the numbering.
        one startup case a run, fewer devices in clkgen and the buffers, 16 clocks of
        settling in the modulator bench; simulator settings measured.
      - the clean CI run (note Simulation time)
-     - open: the clean CI run of commit f2bb03c took 51 minutes here, about 123 on a
-       machine 2.4 times slower; the fault check took 3 minutes
+     - open: the clean CI run of commit d578f4f took 49.7 minutes on a machine about 10%
+       slower than the one of commit f2bb03c's 51 minutes, about 119 minutes on one 2.4
+       times slower than this one and about 109 on one 2.4 times slower than the earlier;
+       the fault check took 3 minutes
    * - R48
      - ota1_loop's operating point converged only through ngspice's transient fallback.
      - can hide a wrong ota1 margin
@@ -465,9 +471,12 @@ specification and the lock. Findings continue the numbering.
      - Simulator settings and fewer devices where timing is not analog, measured on
        timed runs.
      - timed 64-clock runs before and after (note Simulation time)
-     - open: a running clock costs 94% of before with 23 MOS fewer (timed 64-clock runs of
-       commits 9a5f0ee and aa5b146); no simulator setting finished every run without
-       moving a mean
+     - open: a running clock costs 88% of commit aa5b146's (timed 64-clock runs of
+       aa5b146 and 142cc8f: the 4 ns cap, 26 MOS fewer in ota2 and the bias block), and
+       aa5b146's cost 94% of 9a5f0ee's, so about 83%; xtrtol=2 stopped one whole run in
+       four and is not taken (note Simulation time). ota2's boosters and second bias
+       network, which the architecture also counted against ota1's choppers, are spent
+       here
    * - R50
      - Unchopped ota1 loads and cascodes leave about 19 uV sigma at the CFIA input.
      - the int1 offset row fails as planned

@@ -703,3 +703,28 @@ fewer MOS), and with the 94% of section Fewer devices where timing is not analog
 an idle machine, since twelve runs shared eight cores; the ratio between the two rows, run
 side by side, is the figure.
 
+Clean run with the merged OTAs
+------------------------------
+
+The clean CI run of commit d578f4f (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-24) took 49.7 minutes of wall time (2981 s): about 42 s of set-up and cfia_core,
+2786 s of spec check and 153 s of fault check. All twelve whole-circuit runs finished: the
+modulator runs took 1108 to 1236 s of transient analysis (285 running clocks, 3.9 to
+4.3 s a clock) and the testmode runs 2321 to 2635 s (601 clocks, 3.9 to 4.4 s a clock).
+This machine ran the timed 64-clock deck of commit aa5b146 alone at 4.4 and 4.7 s a
+clock, about 10% slower than the machine of the runs of commit f2bb03c. On a machine 2.4
+times slower than this one, the run would take about 119 minutes, over the 110 aimed at;
+2.4 times slower than the machine of commit f2bb03c's run, about 109.
+
+The run ended SIGNOFF FAIL, rc 2. The spec check was open: cfia_reset_common_mode read
+56.4 mV at slow_cold and +9 mV and 55.6 mV at -9 mV against 50, where the circuit before
+this work read 42.4 and 42.6 mV with the 4 ns cap; it stands in signoff/pending with those
+figures, not yet traced. The fault check caught three faults (LVS on CK and CKB,
+logic_bench 42631 failures, model_sndr 50.14 dB at slow_hot) but not the start-up fault:
+with the fault in place, the startup run at fast_cold with the 1 ms ramp stopped with
+'timestep too small' at 0.404 ms (node bridge_p) and the row was an error, not a fail.
+The startup bench now caps its step at ramp/20000 in place of ramp/10000. With that cap,
+`signoff sim signoff/taimag.toml startup` on copies of commit d578f4f, 2026-12-24, read
+12 of 24 runs under 5 uA with the fault in place (4.2e-5 uA at slow_cold), all finished, and, without the fault, every run met, 7.58 to 13.31 uA, and startup_cfia_common_mode 15.3 mV at most. No whole clean CI run was made after
+that change.
+

@@ -173,6 +173,23 @@ four testmode runs among them: test_short and test_step are met at every corner 
 128 and 160 to 161 ones). The rows that the stopped run feeds at slow_cold (mean,
 chopper_period and cfia_reset_common_mode) stand in signoff/pending with 'tool:' reasons.
 
+Edges in pieces
+---------------
+
+The circuit with the merged OTAs (note Simulation time, section Fewer OTA devices) and the
+4 ns cap stopped at tt and -9 mV at 6.2503 us, 0.25 ns into a falling edge of the tester
+clock, in the timed 64-clock run and again alone: ngspice entered the edge at 50 ps, grew
+the step towards 0.4 ns while the clock inverter and the non-overlap gates switched inside
+the 1 ns edge, and the retry of the rejected long step blew up as in section Cause. The
+whole-circuit benches now build the tester clock from ten PULSE sources in series, each a
+tenth of VDD with 0.1 ns edges one after the other, so the clock is the same 1 ns ramp but
+has a breakpoint every 0.1 ns along each edge. No step inside an edge can then be longer
+than 0.1 ns, the retry steps that section Runs that show it found to carry a run through.
+The same deck, 40 clocks after reset, ran past 6.2503 us at the same iterations a clock
+(note Simulation time, section Tester clock edges in pieces). A PWL source repeated every
+period drew the same waveform first, but its repeat spiked the clock at a period boundary
+and was dropped.
+
 Rerun with another step
 -----------------------
 
@@ -228,6 +245,11 @@ step unless the circuit column names another.
      - 365 MOS, 4 ns maximum step
      - 0 / 4
      - none
+   * - clean CI run of commit d578f4f, 2026-12-24
+     - 339 MOS, 4 ns maximum step, tester clock edges in ten pieces
+     - 0 / 12
+     - none; with the start-up fault planted, one startup run stopped (note Simulation
+       time, section Clean run with the merged OTAs)
 
 The clean CI run stopped where the runs of the same circuit before it had stopped, at the
 same time point, as the note on repeatable runs says. The model bench's runs and the

@@ -21,7 +21,7 @@ from -40 to 105 C. Every block is hand-written SPICE with sg13_lv MOS, rppd and 
 
 ## Results
 
-The figures are from the clean CI run of commit f2bb03c on 2026-12-24 (`.ci/run` on a
+The figures are from the clean CI run of commit d578f4f on 2026-12-24 (`.ci/run` on a
 clean clone with an empty HOME, 8 cores), with the drawn CFIA core extracted and its
 parallel fingers merged in every bench that holds it. Rows not met, and every part still to
 be built, are listed in signoff/pending with their reasons. 'stopped' marks a run that
@@ -29,16 +29,16 @@ ended with 'timestep too small' before its stop time; the rows that it feeds are
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | +0.436 / -0.436 | +0.581 / stopped (-0.557 with a 0.5 ns step) | +0.642 / -0.642 | +0.303 / -0.266 | modulator |
-| power (mW) | 1.1 at tt | 0.717 | | | | modulator |
+| mean_typ, mean: error at +9 / -9 mV (%FS) | 2 at tt, 3 | +0.436 / -0.424 | +0.569 / -0.545 | +0.630 / -0.630 | +0.279 / -0.291 | modulator |
+| power (mW) | 1.1 at tt | 0.682 | | | | modulator |
 | noise (nV/rtHz, estimate from .noise) | 30 | 18.7 | 18.2 | 23.0 | 15.2 | noise |
 | cfia_pm / cfia_cm_pm (deg) | 55 | 80.7 / 67.0 | 81.9 / 69.1 | 81.1 / 64.7 | 77.8 / 64.6 | cfia_loop |
 | ota1_pm / ota1_cm_pm (deg) | 60 | 78.5 / 86.1 | 76.6 / 84.6 | 79.1 / 85.5 | 77.6 / 87.0 | ota1_loop |
-| ota2_pm / ota2_cm_pm (deg) | 60 | 69.3 / 79.5 | 67.3 / 78.1 | 70.9 / 79.6 | 68.2 / 80.0 | ota2_loop |
+| ota2_pm / ota2_cm_pm (deg) | 60 | 69.4 / 76.3 | 70.6 / 73.8 | 70.0 / 75.6 | 68.9 / 77.0 | ota2_loop |
 | startup, core current (uA) | 5 | 12.3 | 7.6 | 13.3 | 11.5 | startup |
-| test_short / test_step (ones in 256) | 128 / 160, +-5 | 128 / 161 | 127 / 161 | 128 / 160 | 128 / 160 | testmode |
-| offset_mc (uV, 40 samples) | 60 | | -4.9 to 10.3 | -12.2 to 14.7 | | cfia_dc |
-| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | 19.840 to 20.170 | 19.865 to 20.112 | | cfia_dc |
+| test_short / test_step (ones in 256) | 128 / 160, +-5 | 128 / 159 | 128 / 160 | 129 / 160 | 129 / 160 | testmode |
+| offset_mc (uV, 40 samples) | 60 | | -12.4 to 10.0 | -19.7 to 13.4 | | cfia_dc |
+| gain_mc (V/V, 40 samples) | 19.6 to 20.4 | | 19.843 to 20.186 | 19.831 to 20.109 | | cfia_dc |
 
 The project's own rows, which guard findings of the design review and the architecture's
 budgets:
@@ -49,19 +49,19 @@ budgets:
 | chopper_after_ph1 / chopper_before_ph2 (ns) | 0 / 0 | 0.121 / 2.64 | 0.189 / 3.86 | 0.189 / 3.48 | 0.087 / 2.07 | clkgen |
 | test_switch_edge / bitstream_edge (ns) | 5 / 10 | 0.39 / 1.56 | 0.40 / 2.26 | 0.45 / 2.32 | 0.32 / 1.09 | clkgen |
 | test_step_level (mV) | 4.365 to 4.635 | 4.495 | 4.489 | 4.450 | 4.545 | testmux |
-| chopper_period (clocks) | 32 | 32.0 | 32.0 at +9 mV, stopped at -9 mV (32.0 with a 0.5 ns step) | 32.0 | 32.0 | modulator |
-| cfia_reset_common_mode (mV, worse polarity) | 50 | 39.2 | 42.3 at +9 mV, stopped at -9 mV (42.6 with a 0.5 ns step) | 32.5 | 37.6 | modulator |
+| chopper_period (clocks) | 32 | 32.0 | 32.0 | 32.0 | 32.0 | modulator |
+| cfia_reset_common_mode (mV, worse polarity) | 50 | 39.7 | 56.4, not met (pending) | 39.1 | 42.4 | modulator |
 | startup_cfia_common_mode (mV, six cases) | 50 | 11.5 | 15.3 | 7.8 | 14.6 | startup |
 | cfia_loop_gain (dB) | 55 | 57.2 | 61.5 | 49.0 | 56.3 | cfia_loop |
-| ota1_dc_gain / ota2_dc_gain (dB) | 66 / 50 | 71.6 / 72.1 | 73.0 / 73.9 | 67.0 / 65.0 | 74.2 / 74.9 | ota1_loop, ota2_loop |
-| ota1_settling / ota2_settling / int2_sampling (%) | 0.1 / 1 / 1 | | 0.033 / 0.0005 / 0.003 | | | ota_settling |
+| ota1_dc_gain / ota2_dc_gain (dB) | 66 / 50 | 71.6 / 56.0 | 73.0 / 57.0 | 67.0 / 51.3 | 74.2 / 58.5 | ota1_loop, ota2_loop |
+| ota1_settling / ota2_settling / int2_sampling (%) | 0.1 / 1 / 1 | | 0.047 / 0.014 / 0.005 | | | ota_settling |
 
 The model, the logic and its flow, from the same run:
 
 | row | limit | tt | slow_hot | bench |
 |---|---|---|---|---|
-| model_sndr (dB, -6 dBFS in 25 kHz; stretch 58) | 53 | 64.60 (judged at slow_hot only; `signoff sim` at tt) | 63.42 | model |
-| model_agree (%FS, model minus transistors at +9 / -9 mV) | +-1 | +0.036 / -0.048 | +0.085 / -0.097 | modulator |
+| model_sndr (dB, -6 dBFS in 25 kHz; stretch 58) | 53 | 64.63 (judged at slow_hot only; `signoff sim` at tt) | 63.32 | model |
+| model_agree (%FS, model minus transistors at +9 / -9 mV) | +-1 | +0.036 / -0.061 | +0.097 / -0.109 | modulator |
 | logic_bench, logic_reset (failures, unknown outputs) | 0, 0 | 0, 0 | | logic_bench |
 | flow_route, flow_derate | 0, 5 % | 0, 5 % | | logic_flow |
 | flow setup / hold slack, slow and fast (ns) | 0 | slow 37.236 / 0.791, fast 37.616 / 0.210 | | logic_flow |
@@ -69,22 +69,24 @@ The model, the logic and its flow, from the same run:
 The datasheet (doc/datasheet.rst) gives every row with its margin, and its plots. The same
 short benches at four crossings outside the locked corners are in the note Crossings of the
 corners. The drawn CFIA core passes DRC and LVS in its own configuration
-(signoff/cfia_core.toml). The clean CI run of commit f2bb03c took 51 minutes on 8 cores:
-under a minute of set-up and cfia_core, 48 minutes of spec check, in which the modulator
-runs that finished took 1068 to 1224 s of transient analysis and the testmode runs 2348 to
-2621 s, and 3 minutes for the planted faults (note Simulation time). That is within the 120
-minutes of CI; on a machine 2.4 times slower it would take about 123 minutes, over both
-CI's 120 and the 110 aimed at.
+(signoff/cfia_core.toml). The clean CI run of commit d578f4f took 50 minutes on 8 cores:
+under a minute of set-up and cfia_core, 46 minutes of spec check, in which the modulator
+runs took 1108 to 1236 s of transient analysis and the testmode runs 2321 to 2635 s, none
+stopped, and 3 minutes for the planted faults (note Simulation time). That is within the
+120 minutes of CI; on a machine 2.4 times slower than this one it would take about 119
+minutes, over the 110 aimed at.
 
 Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy: the
 bias start-up injector on the wrong node (startup), a chopper gate with its clock phases
 swapped in the layout script (LVS of cfia_core), the count window latching one sample short
 (logic_bench) and int1's integrating capacitors drawn at half size (model_sndr). The clean
-CI run of commit f2bb03c caught all four: LVS named the swapped gates on CK and CKB,
-logic_bench printed 42631 failures, the model bench printed 43.65 dB at slow_hot against
-53, and 12 of the 24 startup runs read a bias core current under 5 uA (4.2e-5 uA at
-slow_cold), at tt, slow_cold and fast_cold; at slow_hot the bias core starts with the
-fault in place.
+CI run of commit d578f4f caught three: LVS named the swapped gates on CK and CKB,
+logic_bench printed 42631 failures and the model bench printed 50.14 dB at slow_hot
+against 53. The start-up fault was not caught there: with the fault in place, the
+startup run at fast_cold with the 1 ms ramp stopped with 'timestep too small' at 0.404 ms,
+and a row with a run that gives no value is an error, not a fail. The startup bench now
+caps its step at ramp/20000 in place of ramp/10000, and that run finishes (note Simulation
+time).
 
 ## Use
 

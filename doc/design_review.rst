@@ -507,3 +507,10 @@ specification and the lock. Findings continue the numbering.
      - startup at every corner and case (row startup_cfia_common_mode)
      - met: 15.3 mV at most (slow_cold) over 24 runs in the clean CI run of commit
        f2bb03c
+   * - R54
+     - RST_N low in a test phase turns the series switches on at once, with no clock all
+       off, against the note Test mode.
+     - a false claim
+     - The claim is narrowed to changes that TEST makes.
+     - ctrl's reset, read
+     - met

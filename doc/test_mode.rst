@@ -6,8 +6,9 @@ chopper divider and the test controller ctrl. TEST is level-sensitive and passes
 synchronizing flops. While TEST is high, ctrl shorts the CFIA inputs to VCM_LO, counts the
 ones of BS over 256 clocks, then applies the +4.5 mV step from the testmux string and
 counts again. COUNT shows the short count and then the step count, each with TDONE set.
-TEST low or RST_N low returns the switches to normal mode and clears TDONE. Every change of
-the switches passes through one clock with all of them off.
+TEST low or RST_N low returns the switches to normal mode and clears TDONE. Every change
+that TEST makes passes through one clock with all switches off. RST_N low turns the series
+switches on at once.
 
 .. list-table::
    :header-rows: 1
